@@ -1,0 +1,40 @@
+# vouch-cyclic build
+
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists rtl rtl-check test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem $(XSCHEM_FLAGS) -o build/xschem -N $*.spice $< > build/xschem/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+test: all
+	/usr/bin/python3 -m pytest -q tests
+
+RTL := rtl/thermometer_decoder.sv rtl/correction_cell.sv rtl/correction.sv rtl/sequencer.sv
+
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -Wall -s sequencer -o $@ $(RTL)
+
+rtl-check: build/sequencer_tb.vvp
+	vvp -n build/sequencer_tb.vvp
+
+build/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s sequencer_tb -o $@ $(RTL) tests/rtl/sequencer_tb.sv
+
+clean:
+	rm -rf build

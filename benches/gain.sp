@@ -1,0 +1,54 @@
+First-cycle interstage gain with the committed trim code
+.param vdd=1.8 vref=0.8
+.param supply_start={vdd} supply_ramp=1n reset_release=0.5u
+
+.include $ROOT/spice/mdac_core.spice
+.include $ROOT/spice/adc_analog.spice
+.include $ROOT/benches/macro_sources.spice
+
+* Inputs of +-0.175 V, each sampled in S1 and amplified in one 250 ns A1
+.param tick=125n edge=0.3n
+.param a1={10n+24*tick} a2={10n+48*tick}
+vinp_source vinp_drive 0 pwl(0 0.8875 {a1+4*tick} 0.8875 {a1+4*tick+50n} 0.7125)
+vinn_source vinn_drive 0 pwl(0 0.7125 {a1+4*tick} 0.7125 {a1+4*tick+50n} 0.8875)
+rvinp vinp_drive vinp 100
+rvinn vinn_drive vinn 100
+
+* Phases as the sequencer drives them, on clock edges
+vamp amp_drive 0 pwl(0 0 {a1+edge} 0 {a1+edge+0.2n} {vdd} {a1+2*tick+edge} {vdd} {a1+2*tick+edge+0.2n} 0
++ {a2+edge} 0 {a2+edge+0.2n} {vdd} {a2+2*tick+edge} {vdd} {a2+2*tick+edge+0.2n} 0)
+vs1 s1_drive 0 pwl(0 {vdd} {a1+edge} {vdd} {a1+edge+0.2n} 0 {a1+2*tick+edge} 0 {a1+2*tick+edge+0.2n} {vdd}
++ {a2+edge} {vdd} {a2+edge+0.2n} 0 {a2+2*tick+edge} 0 {a2+2*tick+edge+0.2n} {vdd})
+ramp amp_drive amp 50
+rs1 s1_drive s1 50
+vsamp samp 0 0
+vtrk trk_drive 0 {vdd}
+rtrk trk_drive trk 50
+vstrobe strobe 0 0
+
+* Digit held at 1 through the decision inputs
+vdtop dtop 0 0
+vdbot dbot_drive 0 {vdd}
+rdbot dbot_drive dbot 50
+
+xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop qbot
++ trim0 trim1 trim2 trim3 trim4 trim5 vdd vss adc_analog
+
+.save v(vinp) v(vinn) v(xana.outp) v(xana.outn)
+
+* Read the input at the sampling edge and the residue at the end of A1
+.tran 1n {a2+2*tick+20n}
+.csparam a1={a1} a2={a2} tick={tick}
+
+.control
+run
+let end1 = a1 + 2*tick - 1n
+let end2 = a2 + 2*tick - 1n
+meas tran xp find v(vinp,vinn) at=$&a1
+meas tran rp find v(xana.outp,xana.outn) at=$&end1
+meas tran xn find v(vinp,vinn) at=$&a2
+meas tran rn find v(xana.outp,xana.outn) at=$&end2
+echo "xp xn rp rn" > gain.dat
+echo "$&xp $&xn $&rp $&rn" >> gain.dat
+.endc
+.end

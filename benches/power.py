@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Average power over the last whole conversion frame."""
+import argparse
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds too few samples")
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: not a row of {len(names)} numbers")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def frame_window(time, eoc, half):
+    """Times of the last two rising edges of EOC."""
+    rises = [time[i] for i in range(1, len(time)) if eoc[i - 1] < half <= eoc[i]]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} EOC edges, two needed for a whole frame")
+    return rises[-2], rises[-1]
+
+
+def average(time, values, start, stop):
+    """Trapezoidal mean of values over start..stop."""
+    area = 0.0
+    for i in range(1, len(time)):
+        left, right = max(time[i - 1], start), min(time[i], stop)
+        if right <= left:
+            continue
+        span = time[i] - time[i - 1]
+        at = lambda t: values[i - 1] + (values[i] - values[i - 1]) * (t - time[i - 1]) / span
+        area += (at(left) + at(right)) / 2 * (right - left)
+    return area / (stop - start)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="wrdata table: time, eoc, and v(NAME) with i(NAME) for each source")
+    parser.add_argument("--sources", required=True, help="comma-separated source names")
+    parser.add_argument("--vdd", type=float, default=None, help="logic supply (default SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("power: no logic supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+        return 2
+
+    try:
+        columns = read_table(args.table)
+        for name in ["time", "eoc"]:
+            if name not in columns:
+                raise MeasureError(f"no column {name}")
+        time = columns["time"]
+        start, stop = frame_window(time, columns["eoc"], vdd / 2)
+        total = 0.0
+        for source in args.sources.split(","):
+            volts, amps = columns.get(f"v_{source}"), columns.get(f"i_{source}")
+            if volts is None or amps is None:
+                raise MeasureError(f"no columns v_{source} and i_{source}")
+
+            # Count power delivered by a source, and a sinking source at its magnitude
+            delivered = average(time, [-v * i for v, i in zip(volts, amps)], start, stop)
+            print(f"{source}: {delivered * 1e3:.4f} mW")
+            total += abs(delivered)
+    except MeasureError as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+    print(f"frame: {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    print(f"total_mw = {total * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+Residue settling at the end of 250 ns phases
+.param vdd=1.8 vref=0.8
+.param supply_start={vdd} supply_ramp=1n reset_release=0.5u
+
+.include $ROOT/spice/mdac_core.spice
+.include $ROOT/spice/adc_analog.spice
+.include $ROOT/benches/macro_sources.spice
+
+* Phase grid: ticks of 125 ns from the first clock edge
+.param tick=125n t0=10.3n lsb={2*vref/1024}
+
+* Inputs at common mode VCM + 0.1 V: +-(vref/4 + 2 LSB), then half of it for the recirculating cycle
+.param xa={vref/4+2*lsb} xb={-(vref/4+2*lsb)} xc={(vref/4+2*lsb)/2}
+vinp_source vinp_drive 0 pwl(0 {0.9+xa/2} {t0+66*tick} {0.9+xa/2} {t0+66*tick+50n} {0.9+xb/2}
++ {t0+130*tick} {0.9+xb/2} {t0+130*tick+50n} {0.9+xc/2})
+vinn_source vinn_drive 0 pwl(0 {0.9-xa/2} {t0+66*tick} {0.9-xa/2} {t0+66*tick+50n} {0.9-xb/2}
++ {t0+130*tick} {0.9-xb/2} {t0+130*tick+50n} {0.9-xc/2})
+rvinp vinp_drive vinp 100
+rvinn vinn_drive vinn 100
+
+* Phases: A1 held 5 us with digit 2, A1 held 5 us with digit 0, then A1 with digit 1, S2 held 5 us and A2 held 5 us with digit 2
+vamp amp_drive 0 pwl(0 0 {t0+24*tick} 0 {t0+24*tick+0.2n} {vdd} {t0+64*tick} {vdd}
++ {t0+64*tick+0.2n} 0 {t0+88*tick} 0 {t0+88*tick+0.2n} {vdd} {t0+128*tick} {vdd}
++ {t0+128*tick+0.2n} 0 {t0+152*tick} 0 {t0+152*tick+0.2n} {vdd} {t0+154*tick} {vdd}
++ {t0+154*tick+0.2n} 0 {t0+194*tick} 0 {t0+194*tick+0.2n} {vdd} {t0+234*tick} {vdd}
++ {t0+234*tick+0.2n} 0)
+vsamp samp_drive 0 pwl(0 0 {t0+154*tick} 0 {t0+154*tick+0.2n} {vdd} {t0+194*tick} {vdd}
++ {t0+194*tick+0.2n} 0)
+vs1 s1_drive 0 pwl(0 {vdd} {t0+24*tick} {vdd} {t0+24*tick+0.2n} 0 {t0+64*tick} 0
++ {t0+64*tick+0.2n} {vdd} {t0+88*tick} {vdd} {t0+88*tick+0.2n} 0 {t0+128*tick} 0
++ {t0+128*tick+0.2n} {vdd} {t0+152*tick} {vdd} {t0+152*tick+0.2n} 0 {t0+234*tick} 0
++ {t0+234*tick+0.2n} {vdd})
+ramp amp_drive amp 50
+rsamp samp_drive samp 50
+rs1 s1_drive s1 50
+vtrk trk_drive 0 {vdd}
+rtrk trk_drive trk 50
+vstrobe strobe 0 0
+
+* Digits forced through the decision inputs
+vdtop dtop_drive 0 pwl(0 {vdd} {t0+66*tick} {vdd} {t0+66*tick+0.2n} 0 {t0+160*tick} 0
++ {t0+160*tick+0.2n} {vdd})
+vdbot dbot_drive 0 pwl(0 {vdd} {t0+66*tick} {vdd} {t0+66*tick+0.2n} 0 {t0+130*tick} 0
++ {t0+130*tick+0.2n} {vdd})
+rdtop dtop_drive dtop 50
+rdbot dbot_drive dbot 50
+
+xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop qbot
++ trim0 trim1 trim2 trim3 trim4 trim5 vdd vss adc_analog
+
+.save v(xana.outp) v(xana.outn) v(vrefp) v(vrefn)
+
+.tran 1n {t0+234*tick+20n}
+.csparam tick={tick} t0={t0}
+
+* Read each residue 250 ns into its phase and at the end of the held phase
+.control
+run
+meas tran vr find v(vrefp,vrefn) at=1u
+echo "short long vref" > settling.dat
+
+* First cycle, digit 2
+let at_short = t0 + 26*tick - 1n
+let at_long = t0 + 64*tick - 1n
+meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
+meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+echo "$&r_short $&r_long $&vr" >> settling.dat
+unlet r_short r_long
+
+* First cycle, digit 0
+let at_short = t0 + 90*tick - 1n
+let at_long = t0 + 128*tick - 1n
+meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
+meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+echo "$&r_short $&r_long $&vr" >> settling.dat
+unlet r_short r_long
+
+* Recirculating step of 3/4 vref
+let at_short = t0 + 196*tick - 1n
+let at_long = t0 + 234*tick - 1n
+meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
+meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+echo "$&r_short $&r_long $&vr" >> settling.dat
+unlet r_short r_long
+
+* Cs resampling the held residue
+let at_short = t0 + 156*tick - 1n
+let at_long = t0 + 194*tick - 1n
+meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
+meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+echo "$&r_short $&r_long $&vr" >> settling.dat
+unlet r_short r_long
+.endc
+.end

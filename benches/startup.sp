@@ -1,0 +1,42 @@
+First conversion after the supply ramps up from 0 V
+.param vdd=1.8 vref=0.8
+.param supply_start=0 supply_ramp=2u reset_release=3u
+
+.include $ROOT/spice/adc_top.spice
+.include $ROOT/benches/macro_sources.spice
+
+* Input at the centre of code 700, held from power-up
+.param lsb={2*vref/1024}
+.param x={(700+0.75)*lsb-vref}
+vinp_source vinp_drive 0 pwl(0 0 {supply_ramp} {0.8+x/2})
+vinn_source vinn_drive 0 pwl(0 0 {supply_ramp} {0.8-x/2})
+rvinp vinp_drive vinp 100
+rvinn vinn_drive vinn 100
+
+xadc vinp vinn vrefp vrefn vcm ibias clk rst_n test trim0 trim1 trim2 trim3 trim4 trim5
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 eoc vdd vss adc_top
+
+* Output loads of a few gate inputs
+cload0 dout0 0 10f
+cload1 dout1 0 10f
+cload2 dout2 0 10f
+cload3 dout3 0 10f
+cload4 dout4 0 10f
+cload5 dout5 0 10f
+cload6 dout6 0 10f
+cload7 dout7 0 10f
+cload8 dout8 0 10f
+cload9 dout9 0 10f
+cloadeoc eoc 0 10f
+
+.save v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+
+* Start every node at 0 V
+.control
+tran 1n 23.5u uic
+set wr_vecnames
+set wr_singlescale
+wrdata startup.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+.endc
+.end

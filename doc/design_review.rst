@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it by hand (headroom, range, stability and start-up at the worst corner,
+the logic's sequences and the CPU time of the longest run) and reported only faults they could
+show. Every fault below is fixed in the plan that this design follows. The last column names the
+test or run in this project that covers the fix, or says that it is still pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first-cycle transitions fall at codes 383 and 639, and comparator offsets move them
+       by several codes, so a trim that reads fixed codes finds no minimum.
+     - blocks gain error, trim and yield
+     - Each spike is located as the largest abs(DNL) within 32 codes of 383 and 639, and the
+       code that nulls both is chosen.
+     - Pending: the trim procedure and its tests with offsets of 30 LSB are not built yet.
+   * - R2
+     - The trim array's bridge nodes have no DC path, so the operating point falls back to a
+       transient and the latches start metastable.
+     - blocks the whole circuit
+     - The cap array has rst and vcmi ports, and the bridge nodes are reset with vg in S1.
+     - caparray (bridge reset switches); the operating point of every bench log.
+   * - R3
+     - An input common mode of VCM + 0.1 V moves vg by 0.1 V in A1 and leaves 0.06 V on the
+       input pair's tail at ss_cold.
+     - costs margin
+     - The input pair is budgeted at VCMI +- 0.1 V.
+     - settling bench at input common mode VCM + 0.1 V; convert bench inputs at VCM +- 0.1 V.
+   * - R4
+     - In S1 and idle only the OTA outputs are shorted, so the first stage saturates and A1
+       starts with a slew of the Miller nodes.
+     - costs settling
+     - The first-stage outputs are shorted as well, and the outputs are held at VCM.
+     - ota (reset switches); settling bench, which starts each case after a full idle.
+   * - R5
+     - The logic bench's pattern set was undefined, and the state upper-high, lower-low could
+       close both reference switches.
+     - blocks the logic bench
+     - A pattern is nine digits in {0, 1, 2} plus b in normal mode, and upper-high, lower-low
+       decodes as digit 1 in the DAC select and in the sequencer.
+     - phasegen DAC select and the sequencer's decode; the RTL self-check. The logic bench
+       with its pattern sets is pending.
+   * - R6
+     - A trim of small units on Cs alone does not track a Cf of large units across the
+       capacitor corners, shifting G/2 by up to 0.08 % at ff_hot.
+     - blocks gain error
+     - Cs and Cf are built of equal numbers of one unit, and a fixed copy of the trim array at
+       the centre code hangs on Cf.
+     - caparray; gain bench at every corner. The extracted core is pending.
+   * - R7
+     - At 64 hits per code the code-density estimate lands one trim code off in about 30 % of
+       cases.
+     - blocks gain error at the corners
+     - At least 1000 hits per code on the four codes about each spike.
+     - Pending: the trim procedure and its noise test over many seeds.
+   * - R8
+     - The settling row measured x near full scale, an easy step, and the single-pole estimate
+       undercounted the time a 60 degree loop needs.
+     - hides a miss
+     - Stimuli at x = +-(vref/4 + 2 LSB), the 3/4 vref recirculating step and the resampling
+       step, with the budget restated for 70 degrees.
+     - settling bench.
+   * - R9
+     - The CPU table left out the model bench's transistor frames and the 2-core case.
+     - blocks landing on a small machine
+     - A CPU table per bench, one whole-circuit frame timed first.
+     - The frame time in the design notes; the CI time in the README.
+   * - R10
+     - The untrimmed code was undefined; 000000 leaves Cs/Cf 1.57 % low.
+     - minor
+     - The untrimmed code is the centre 100000, designed for G = 2 at tt.
+     - trim code file; gain bench at the committed code. The model bench is pending.
+   * - R11
+     - A differential-difference StrongARM's threshold follows the input common mode, and at
+       ss_cold the first cycle overranges.
+     - blocks conversion
+     - The comparators have a switched-capacitor input that tracks at a fixed common mode and
+       then switches to the ladder taps.
+     - comparator bench (threshold shift at VCM +- 0.1 V); convert bench inputs at VCM +- 0.1 V.
+   * - R12
+     - The SC CMFB's control node has no DC path, starts empty after a ramp and is not
+       refreshed in idle, and its control on a first-stage gate closes a positive loop.
+     - blocks start-up
+     - cmc tied to its bias in reset, refreshed every tick, 20 idle ticks after reset, cmc on
+       the second stage's PMOS loads, and a first-stage CM loop of its own.
+     - cmfb and the sequencer's idle start; startup bench at every corner; pm_cmfb in the
+       stability bench.
+   * - R13
+     - An OTA at exactly 60 degrees in amplification has about 37 degrees when it holds the
+       residue with Cs on its output.
+     - blocks pm_hold
+     - PM of at least 70 degrees in amplification at every corner.
+     - stability bench, both configurations.
+   * - R14
+     - An asynchronous TEST changing inside the output register's setup window can capture a
+       mix of two codes.
+     - minor
+     - TEST is synchronised and latched at tick 0 of each frame.
+     - sequencer; the RTL self-check. The logic bench toggling TEST at every tick is pending.

@@ -1,0 +1,462 @@
+Phase generator and switches over one frame
+.param vdd=1.8 vref=0.8
+
+.include $ROOT/spice/sequencer.spice
+
+* Supplies and references
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcm_source vcm_s 0 0.8
+rcm vcm_s vcm 10
+vrefp_source vrefp_s 0 {0.8 + vref/2}
+rrefp vrefp_s vrefp 10
+vrefn_source vrefn_s 0 {0.8 - vref/2}
+rrefn vrefn_s vrefn 10
+vcmi_source vcmi_s 0 0.9
+rcmi vcmi_s vcmi 200
+
+* Input at code 819 of the ideal converter
+vinp_source vinp_s 0 1.0
+rinp vinp_s vinp 50
+vinn_source vinn_s 0 0.6
+rinn vinn_s vinn 50
+
+* Clock, reset and test pin
+vclk clk_s 0 pulse(0 {vdd} 62.5n 0.2n 0.2n 62.3n 125n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 30n 0 30.2n {vdd})
+rrst rst_s rst_n 1k
+vtest test_s 0 0
+rtest test_s test 1k
+
+* Decisions of nine cycles and the final one
+* Digits 2 0 1 1 2 0 1 2 0, the fourth with the upper comparator alone high, then b = 1: code 649.
+vqtop qtop_s 0 pwl(0 0 5077.6n 0 5077.8n {vdd} 5577.6n {vdd} 5577.8n 0 6577.6n 0 6577.8n {vdd}
++ 7577.6n {vdd} 7577.8n 0 8577.6n 0 8577.8n {vdd} 9077.6n {vdd} 9077.8n 0 9577.6n 0 9577.8n {vdd})
+rqtop qtop_s qtop 1k
+vqbot qbot_s 0 pwl(0 0 5077.6n 0 5077.8n {vdd} 5577.6n {vdd} 5577.8n 0 6077.6n 0 6077.8n {vdd}
++ 6577.6n {vdd} 6577.8n 0 7077.6n 0 7077.8n {vdd} 7577.6n {vdd} 7577.8n 0 8077.6n 0 8077.8n {vdd}
++ 9077.6n {vdd} 9077.8n 0)
+rqbot qbot_s qbot 1k
+
+* Sequencer, phase generator and switches
+xsequencer clk rst_n test qtop qbot amp samp s1 trk strobe eoc
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdd vss sequencer
+xphases clk amp samp s1 trk strobe qtop qbot pse pseb s1e s1eb s1l s1lb sr srb pa pab
++ dacp dacpb dacn dacnb dacz daczb cfo cfob ins insb rst rstb c1 c1b c2 c2b trkc trkcb clkc clkcb
++ vdd vss phasegen
+xswitches vinp vinn vrefp vrefn vcm vcmi vgp vgn csap csan csbp csbn cfbp cfbn outp outn cmpp cmpn
++ s1e s1eb pse pseb pa pab s1l s1lb sr srb cfo cfob dacp dacpb dacn dacnb dacz daczb ins insb
++ vdd vss switches
+
+* Sampling and feedback capacitors
+xcsp csap csbp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xcfp vgp cfbp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xcsn csan csbn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xcfn vgn cfbn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+
+* Stand in for the OTA outputs and comparator inputs
+* The OTA is not part of this check: a 1 kohm source at VCM holds each output.
+voutp_source outp_s 0 0.8
+routp outp_s outp 1k
+voutn_source outn_s 0 0.8
+routn outn_s outn 1k
+xcmpp cmpp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xcmpn cmpn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+
+* Gate loads of the reset, CMFB and comparator switches
+xload_rst_n vss rst vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_rst_p vdd rstb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload_c1_n vss c1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_c1_p vdd c1b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_c2_n vss c2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_c2_p vdd c2b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_trk_n vss trkc vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_trk_p vdd trkcb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_clkc_n vss clkc vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_clkc_p vdd clkcb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Switch copy for the on-resistance sweep
+vron_sweep ron_sweep 0 0.8
+vron_vinp ron_vinp ron_sweep 0
+vron_vinn ron_vinn ron_sweep 0
+vron_vrefp ron_vrefp ron_sweep 0
+vron_vrefn ron_vrefn ron_sweep 0
+vron_vcm ron_vcm ron_sweep 0
+vron_vcmi ron_vcmi ron_sweep 0
+vron_vgp ron_vgp ron_sweep 0
+vron_vgn ron_vgn ron_sweep 0
+vron_csap ron_csap ron_sweep 0
+vron_csan ron_csan ron_sweep 0
+vron_csbp ron_csbp ron_sweep 0
+vron_csbn ron_csbn ron_sweep 0
+vron_cfbp ron_cfbp ron_sweep 0
+vron_cfbn ron_cfbn ron_sweep 0
+vron_outp ron_outp ron_sweep 0
+vron_outn ron_outn ron_sweep 0
+vron_cmpp ron_cmpp ron_sweep 0
+vron_cmpn ron_cmpn ron_sweep 0
+vgate_s1e ron_s1e 0 0
+vgateb_s1e ron_s1eb 0 {vdd}
+vgate_pse ron_pse 0 0
+vgateb_pse ron_pseb 0 {vdd}
+vgate_pa ron_pa 0 0
+vgateb_pa ron_pab 0 {vdd}
+vgate_s1l ron_s1l 0 0
+vgateb_s1l ron_s1lb 0 {vdd}
+vgate_sr ron_sr 0 0
+vgateb_sr ron_srb 0 {vdd}
+vgate_cfo ron_cfo 0 0
+vgateb_cfo ron_cfob 0 {vdd}
+vgate_dacp ron_dacp 0 0
+vgateb_dacp ron_dacpb 0 {vdd}
+vgate_dacn ron_dacn 0 0
+vgateb_dacn ron_dacnb 0 {vdd}
+vgate_dacz ron_dacz 0 0
+vgateb_dacz ron_daczb 0 {vdd}
+vgate_ins ron_ins 0 0
+vgateb_ins ron_insb 0 {vdd}
+xron ron_vinp ron_vinn ron_vrefp ron_vrefn ron_vcm ron_vcmi ron_vgp ron_vgn ron_csap ron_csan
++ ron_csbp ron_csbn ron_cfbp ron_cfbn ron_outp ron_outn ron_cmpp ron_cmpn
++ ron_s1e ron_s1eb ron_pse ron_pseb ron_pa ron_pab ron_s1l ron_s1lb ron_sr ron_srb ron_cfo ron_cfob
++ ron_dacp ron_dacpb ron_dacn ron_dacnb ron_dacz ron_daczb ron_ins ron_insb vdd vss switches
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(pse) v(pseb) v(s1e) v(s1eb) v(s1l) v(s1lb) v(sr) v(srb) v(pa) v(pab)
++ v(dacp) v(dacpb) v(dacn) v(dacnb) v(dacz) v(daczb) v(cfo) v(cfob) v(ins) v(insb) v(rst) v(rstb)
++ v(c1) v(c1b) v(c2) v(c2b) v(trkc) v(trkcb) v(clkc) v(clkcb)
+tran 50p 10u
+echo "progress: frame simulated"
+
+* Treat a switch as closed while either of its gates is past mid-supply
+let supply = vecmax(v(vdd))
+let vh = supply / 2
+set half = "$&vh"
+let on_pse = (v(pse) + supply - v(pseb) + abs(v(pse) - supply + v(pseb))) / 2
+let on_s1e = (v(s1e) + supply - v(s1eb) + abs(v(s1e) - supply + v(s1eb))) / 2
+let on_s1l = (v(s1l) + supply - v(s1lb) + abs(v(s1l) - supply + v(s1lb))) / 2
+let on_sr = (v(sr) + supply - v(srb) + abs(v(sr) - supply + v(srb))) / 2
+let on_pa = (v(pa) + supply - v(pab) + abs(v(pa) - supply + v(pab))) / 2
+let on_dacp = (v(dacp) + supply - v(dacpb) + abs(v(dacp) - supply + v(dacpb))) / 2
+let on_dacn = (v(dacn) + supply - v(dacnb) + abs(v(dacn) - supply + v(dacnb))) / 2
+let on_dacz = (v(dacz) + supply - v(daczb) + abs(v(dacz) - supply + v(daczb))) / 2
+let on_cfo = (v(cfo) + supply - v(cfob) + abs(v(cfo) - supply + v(cfob))) / 2
+let on_c1 = (v(c1) + supply - v(c1b) + abs(v(c1) - supply + v(c1b))) / 2
+let on_c2 = (v(c2) + supply - v(c2b) + abs(v(c2) - supply + v(c2b))) / 2
+let on_trkc = (v(trkc) + supply - v(trkcb) + abs(v(trkc) - supply + v(trkcb))) / 2
+let on_clkc = (v(clkc) + supply - v(clkcb) + abs(v(clkc) - supply + v(clkcb))) / 2
+let dac_sum = on_dacp + on_dacn + on_dacz
+let on_dac = (dac_sum + abs(dac_sum)) / 2
+
+* Start of tick 0 of the frame and one tick
+let frame = 4937.6e-9
+let tick = 125e-9
+let missing = 0
+let lead_min = 1
+let lead_max = -1
+let pa_min = 1
+let pa_max = -1
+let dac_min = 1
+let dac_max = -1
+let pse_pa_min = 1
+let cfo_min = 1
+let cfo_max = -1
+let sr_s1l_min = 1
+let sr_s1l_max = -1
+let cmfb_min = 1
+let cmfb_max = -1
+let clkc_min = 1
+let clkc_max = -1
+let dac_errors = 0
+
+* Open sampling, close amplification: ticks 2, 6, ..., 34
+foreach t 2 6 10 14 18 22 26 30 34
+  let start = frame + $t * tick - 1e-9
+  set td = "$&start"
+  let early = 0
+  let late = 0
+  let closes = 0
+  let dac_closes = 0
+  meas tran early when on_pse=$half fall=1 td=$td
+  if $t = 2
+    meas tran late when on_s1l=$half fall=1 td=$td
+  else
+    meas tran late when on_sr=$half fall=1 td=$td
+  end
+  meas tran closes when on_pa=$half rise=1 td=$td
+  meas tran dac_closes when on_dac=$half rise=1 td=$td
+  if early = 0 | late = 0 | closes = 0 | dac_closes = 0
+    let missing = missing + 1
+  end
+  let lead = late - early
+  let gap = closes - late
+  let dac_gap = dac_closes - late
+  let pse_gap = closes - early
+  if lead < lead_min
+    let lead_min = lead
+  end
+  if lead > lead_max
+    let lead_max = lead
+  end
+  if gap < pa_min
+    let pa_min = gap
+  end
+  if gap > pa_max
+    let pa_max = gap
+  end
+  if dac_gap < dac_min
+    let dac_min = dac_gap
+  end
+  if dac_gap > dac_max
+    let dac_max = dac_gap
+  end
+  if pse_gap < pse_pa_min
+    let pse_pa_min = pse_gap
+  end
+  if $t = 2
+    let early = 0
+    let closes = 0
+    meas tran early when on_s1e=$half fall=1 td=$td
+    meas tran closes when on_cfo=$half rise=1 td=$td
+    if early = 0 | closes = 0
+      let missing = missing + 1
+    end
+    let lead = late - early
+    let gap = closes - late
+    if lead < lead_min
+      let lead_min = lead
+    end
+    if lead > lead_max
+      let lead_max = lead
+    end
+    if gap < cfo_min
+      let cfo_min = gap
+    end
+    if gap > cfo_max
+      let cfo_max = gap
+    end
+  end
+end
+
+* Open amplification, close sampling: ticks 4, 8, ..., 36
+foreach t 4 8 12 16 20 24 28 32 36
+  let start = frame + $t * tick - 1e-9
+  set td = "$&start"
+  let opens = 0
+  let dac_opens = 0
+  let closes = 0
+  let pse_closes = 0
+  meas tran opens when on_pa=$half fall=1 td=$td
+  meas tran dac_opens when on_dac=$half fall=1 td=$td
+  meas tran closes when on_sr=$half rise=1 td=$td
+  meas tran pse_closes when on_pse=$half rise=1 td=$td
+  if opens = 0 | dac_opens = 0 | closes = 0 | pse_closes = 0
+    let missing = missing + 1
+  end
+  let gap = closes - opens
+  let dac_gap = closes - dac_opens
+  let pse_gap = pse_closes - opens
+  if gap < pa_min
+    let pa_min = gap
+  end
+  if gap > pa_max
+    let pa_max = gap
+  end
+  if dac_gap < dac_min
+    let dac_min = dac_gap
+  end
+  if dac_gap > dac_max
+    let dac_max = dac_gap
+  end
+  if pse_gap < pse_pa_min
+    let pse_pa_min = pse_gap
+  end
+end
+
+* Return to input sampling: tick 38
+let start = frame + 38 * tick - 1e-9
+set td = "$&start"
+let opens = 0
+let cfo_opens = 0
+let closes = 0
+meas tran opens when on_sr=$half fall=1 td=$td
+meas tran cfo_opens when on_cfo=$half fall=1 td=$td
+meas tran closes when on_s1l=$half rise=1 td=$td
+if opens = 0 | cfo_opens = 0 | closes = 0
+  let missing = missing + 1
+end
+let sr_s1l_min = closes - opens
+let sr_s1l_max = closes - opens
+let gap = closes - cfo_opens
+if gap < cfo_min
+  let cfo_min = gap
+end
+if gap > cfo_max
+  let cfo_max = gap
+end
+echo "progress: sampling and amplification edges measured"
+
+* Check the DAC select of each cycle in mid-tick
+let expected = vector(9)
+let expected[0] = 1
+let expected[1] = 2
+let expected[2] = 3
+let expected[3] = 3
+let expected[4] = 1
+let expected[5] = 2
+let expected[6] = 3
+let expected[7] = 1
+let expected[8] = 2
+let cycle = 0
+while cycle < 9
+  let at = frame + (2.5 + 4 * cycle) * tick
+  set when = "$&at"
+  meas tran level_p find on_dacp at=$when
+  meas tran level_n find on_dacn at=$when
+  meas tran level_z find on_dacz at=$when
+  let selected = (level_p > vh) + 2 * (level_n > vh) + 3 * (level_z > vh)
+  let count = (level_p > vh) + (level_n > vh) + (level_z > vh)
+  if selected <> expected[cycle] | count <> 1
+    let dac_errors = dac_errors + 1
+  end
+  let cycle = cycle + 1
+end
+
+* CMFB clocks at every clock edge of the last 70 ticks
+let edge = 0
+while edge < 70
+  let start = frame - 30 * tick + edge * tick + 30e-9
+  set td = "$&start"
+  let opens = 0
+  let closes = 0
+  meas tran opens when on_c1=$half fall=1 td=$td
+  meas tran closes when on_c2=$half rise=1 td=$td
+  if opens = 0 | closes = 0
+    let missing = missing + 1
+  end
+  let gap = closes - opens
+  if gap < cmfb_min
+    let cmfb_min = gap
+  end
+  if gap > cmfb_max
+    let cmfb_max = gap
+  end
+  let start = start + tick / 2
+  set td = "$&start"
+  let opens = 0
+  let closes = 0
+  meas tran opens when on_c2=$half fall=1 td=$td
+  meas tran closes when on_c1=$half rise=1 td=$td
+  if opens = 0 | closes = 0
+    let missing = missing + 1
+  end
+  let gap = closes - opens
+  if gap < cmfb_min
+    let cmfb_min = gap
+  end
+  if gap > cmfb_max
+    let cmfb_max = gap
+  end
+  let edge = edge + 1
+end
+
+* Comparator latch after tracking ends: ticks 1, 5, ..., 37
+foreach t 1 5 9 13 17 21 25 29 33 37
+  let start = frame + $t * tick - 1e-9
+  set td = "$&start"
+  let opens = 0
+  let fires = 0
+  meas tran opens when on_trkc=$half fall=1 td=$td
+  meas tran fires when on_clkc=$half rise=1 td=$td
+  if opens = 0 | fires = 0
+    let missing = missing + 1
+  end
+  let gap = fires - opens
+  if gap < clkc_min
+    let clkc_min = gap
+  end
+  if gap > clkc_max
+    let clkc_max = gap
+  end
+end
+echo "progress: clock edges measured"
+
+* Read the code of the frame
+let at = frame + 38.5 * tick
+set when = "$&at"
+let code = 0
+let weight = 1
+let bit = 0
+while bit < 10
+  meas tran level find v(dout$&bit) at=$when
+  let code = code + weight * (level > vh)
+  let weight = weight * 2
+  let bit = bit + 1
+end
+
+echo "missing_edges = $&missing"
+echo "dac_select_errors = $&dac_errors"
+echo "frame_code = $&code"
+let value = lead_min * 1e9
+echo "early_lead_min_ns = $&value"
+let value = lead_max * 1e9
+echo "early_lead_max_ns = $&value"
+let value = pa_min * 1e9
+echo "pa_gap_min_ns = $&value"
+let value = pa_max * 1e9
+echo "pa_gap_max_ns = $&value"
+let value = dac_min * 1e9
+echo "dac_gap_min_ns = $&value"
+let value = dac_max * 1e9
+echo "dac_gap_max_ns = $&value"
+let value = pse_pa_min * 1e9
+echo "pse_pa_gap_min_ns = $&value"
+let value = cfo_min * 1e9
+echo "cfo_gap_min_ns = $&value"
+let value = cfo_max * 1e9
+echo "cfo_gap_max_ns = $&value"
+let value = sr_s1l_min * 1e9
+echo "sr_s1l_gap_ns = $&value"
+let value = cmfb_min * 1e9
+echo "cmfb_gap_min_ns = $&value"
+let value = cmfb_max * 1e9
+echo "cmfb_gap_max_ns = $&value"
+let value = clkc_min * 1e9
+echo "clkc_delay_min_ns = $&value"
+let value = clkc_max * 1e9
+echo "clkc_delay_max_ns = $&value"
+
+* Sweep each switch alone, 10 mV across it
+set gate_on = "$&supply"
+set gates = ( s1e pse pa s1l sr cfo dacp dacn dacz ins ins )
+set probes = ( vgp csap vgp csbp csbp cfbp csbp csbp csbp cmpp cmpp )
+set names = ( s1e pse pa s1l sr cfo dacp dacn dacz ins insb )
+set lows = ( 0.8 0.8 0.8 0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.3 )
+set highs = ( 1.0 1.0 1.0 1.3 1.3 1.3 1.3 1.3 1.3 1.3 1.3 )
+set worst = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11
+  set gate = $gates[$k]
+  set probe = $probes[$k]
+  set name = $names[$k]
+  if $k < 11
+    alter vgate_$gate dc=$gate_on
+    alter vgateb_$gate dc=0
+  end
+  alter vron_$probe dc=0.01
+  dc vron_sweep $lows[$k] $highs[$k] 0.02
+  let ron = 0.01 / abs(i(vron_$probe))
+  let value = vecmax(ron) / 1000
+  echo "ron_${name}_kohm = $&value"
+  let value = (value + $worst + abs(value - $worst)) / 2
+  set worst = "$&value"
+  alter vron_$probe dc=0
+  alter vgate_$gate dc=0
+  alter vgateb_$gate dc=$gate_on
+end
+
+* Time constant with the 1 pF of the sampling capacitor
+echo "ron_c_max_ns = $worst"
+.endc
+.end
