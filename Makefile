@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check test clean
+.PHONY: all netlists rtl rtl-check convert test clean
 
 all: netlists rtl
 
@@ -17,6 +17,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem $(XSCHEM_FLAGS) -o build/xschem -N $*.spice $< > build/xschem/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.xschem.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+convert: all
+	signoff sim signoff/adc.toml convert --corner tt
 
 test: all
 	/usr/bin/python3 -m pytest -q tests

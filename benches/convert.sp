@@ -51,7 +51,7 @@ cloadeoc eoc 0 10f
 + v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 
 .control
-tran 1n 62u
+tran 10n 62u
 set wr_vecnames
 set wr_singlescale
 wrdata convert.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

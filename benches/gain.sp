@@ -37,17 +37,19 @@ xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop q
 .save v(vinp) v(vinn) v(xana.outp) v(xana.outn)
 
 * Read the input at the sampling edge and the residue at the end of A1
-.tran 1n {a2+2*tick+20n}
+.tran 5n {a2+2*tick+20n}
 .csparam a1={a1} a2={a2} tick={tick}
 
 .control
 run
+let input = v(vinp) - v(vinn)
+let residue = v(xana.outp) - v(xana.outn)
 let end1 = a1 + 2*tick - 1n
 let end2 = a2 + 2*tick - 1n
-meas tran xp find v(vinp,vinn) at=$&a1
-meas tran rp find v(xana.outp,xana.outn) at=$&end1
-meas tran xn find v(vinp,vinn) at=$&a2
-meas tran rn find v(xana.outp,xana.outn) at=$&end2
+meas tran xp find input at=$&a1
+meas tran rp find residue at=$&end1
+meas tran xn find input at=$&a2
+meas tran rn find residue at=$&end2
 echo "xp xn rp rn" > gain.dat
 echo "$&xp $&xn $&rp $&rn" >> gain.dat
 .endc

@@ -20,7 +20,7 @@ xadc vinp vinn vrefp vrefn vcm ibias clk rst_n test trim0 trim1 trim2 trim3 trim
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
 
 .control
-tran 1n 20.6u
+tran 10n 20.6u
 let eoc = v(eoc)
 let v_supply = v(supply)
 let i_supply = i(vsupply)

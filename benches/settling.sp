@@ -50,44 +50,46 @@ xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop q
 
 .save v(xana.outp) v(xana.outn) v(vrefp) v(vrefn)
 
-.tran 1n {t0+234*tick+20n}
+.tran 2n {t0+234*tick+20n}
 .csparam tick={tick} t0={t0}
 
 * Read each residue 250 ns into its phase and at the end of the held phase
 .control
 run
-meas tran vr find v(vrefp,vrefn) at=1u
+let reference = v(vrefp) - v(vrefn)
+let residue = v(xana.outp) - v(xana.outn)
+meas tran vr find reference at=1u
 echo "short long vref" > settling.dat
 
 * First cycle, digit 2
 let at_short = t0 + 26*tick - 1n
 let at_long = t0 + 64*tick - 1n
-meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
-meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+meas tran r_short find residue at=$&at_short
+meas tran r_long find residue at=$&at_long
 echo "$&r_short $&r_long $&vr" >> settling.dat
 unlet r_short r_long
 
 * First cycle, digit 0
 let at_short = t0 + 90*tick - 1n
 let at_long = t0 + 128*tick - 1n
-meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
-meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+meas tran r_short find residue at=$&at_short
+meas tran r_long find residue at=$&at_long
 echo "$&r_short $&r_long $&vr" >> settling.dat
 unlet r_short r_long
 
 * Recirculating step of 3/4 vref
 let at_short = t0 + 196*tick - 1n
 let at_long = t0 + 234*tick - 1n
-meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
-meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+meas tran r_short find residue at=$&at_short
+meas tran r_long find residue at=$&at_long
 echo "$&r_short $&r_long $&vr" >> settling.dat
 unlet r_short r_long
 
 * Cs resampling the held residue
 let at_short = t0 + 156*tick - 1n
 let at_long = t0 + 194*tick - 1n
-meas tran r_short find v(xana.outp,xana.outn) at=$&at_short
-meas tran r_long find v(xana.outp,xana.outn) at=$&at_long
+meas tran r_short find residue at=$&at_short
+meas tran r_long find residue at=$&at_long
 echo "$&r_short $&r_long $&vr" >> settling.dat
 unlet r_short r_long
 .endc

@@ -1,21 +1,22 @@
 OTA and CMFB loop stability
 .param vdd=1.8 vref=0.8
-.param vcm=0.8 cunit=1.016p
+.param vcm=0.8
 
-* one slice: bias, OTA, CMFB, Cf, load
+* bias, OTA, CMFB, Cf and load
 .subckt slice oap oan outp outn vgp vgn cmcf cmc vcmi vcm vdd vota vss
 ib vdd isrc 10u
-rsh vdd isrc 20meg
-rser isrc ibias 1k
+rsource vdd isrc 20meg
+rseries isrc ibias 1k
 xb ibias vcmi vbn vbp vbnc vbpc vbo vdd vss bias
 x1 vgp vgn oap oan cmc vss vdd vcm vbn vbp vbnc vbpc vbo vota vss ota
+* CMFB held in c1, with refresh set A on the outputs
 x2 outp outn vcm cmcf vdd vss vss vdd vss vdd vbp vdd vss cmfb
 xcfp vgn outp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xcfn vgp outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=13.08 L=13.08 MF=1 m=1
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 W=13.08 L=13.08 MF=1 m=1
-* Tie each summing node to vcmi through about 1 Mohm, as the reset switch leaves it in
-* operation; an off switch lets junction leakage pull vg to ground in the operating point.
+* Tie each summing node to vcmi through about 1 Mohm, which sets its DC level as the
+* reset switch does in operation. An off switch would let junction leakage pull vg to ground.
 xrp vgp vcmi vss sky130_fd_pr__res_high_po W=0.35 L=1000 mult=1 m=1
 xrn vgn vcmi vss sky130_fd_pr__res_high_po W=0.35 L=1000 mult=1 m=1
 .ends
@@ -36,9 +37,11 @@ vzap a_outp a_oap dc 0 ac 0
 vzan a_outn a_oan dc 0 ac 0 180
 izap 0 a_outp dc 0 ac 0
 izan 0 a_outn dc 0 ac 0 180
+* The cmc sources carry the offset that the refresh capacitors hold in operation,
+* since held switches leave cmc with no DC path. It is searched below.
 vzac a_cmc a_cmcf dc 0
 
-* hold, differential loop
+* hold, differential loop, Cs from the output to vcmi as load
 xh h_oap h_oan h_outp h_outn h_vgp h_vgn h_cmcf h_cmc h_vcmi vcm vdd vota_h vss slice
 xcshp h_vcmi h_outp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xcshn h_vcmi h_outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
@@ -59,58 +62,66 @@ izcc 0 c_cmc dc 0 ac 0
 
 .control
 set num_threads=1
-set wr_singlescale
 
-* find the cmc offsets that the refresh capacitors hold
+* search the cmc offsets so that each output common mode sits at vcm
 echo "stability: searching the cmc offsets"
-set lo = -0.3
-set hi = 0.3
-set loa = $lo
-set hia = $hi
-set loh = $lo
-set hih = $hi
-set loc = $lo
-set hic = $hi
-let k = 0
-while k < 22
-  let mida = ($loa + $hia) / 2
-  let midh = ($loh + $hih) / 2
-  let midc = ($loc + $hic) / 2
-  set da = "$&mida"
-  set dh = "$&midh"
-  set dc = "$&midc"
-  alter vzac dc = $da
-  alter vzhc dc = $dh
-  alter vzcc dc = $dc
+set low_a = -0.4
+set high_a = 0.4
+set low_h = -0.4
+set high_h = 0.4
+set low_c = -0.4
+set high_c = 0.4
+let step = 0
+while step < 24
+  let mid_a = ($low_a + $high_a) / 2
+  let mid_h = ($low_h + $high_h) / 2
+  let mid_c = ($low_c + $high_c) / 2
+  set offset_a = "$&mid_a"
+  set offset_h = "$&mid_h"
+  set offset_c = "$&mid_c"
+  alter vzac dc = $offset_a
+  alter vzhc dc = $offset_h
+  alter vzcc dc = $offset_c
   op
-  let cma = (v(a_outp) + v(a_outn)) / 2
-  let cmh = (v(h_outp) + v(h_outn)) / 2
-  let cmc = (v(c_outp) + v(c_outn)) / 2
-  if cma > v(vcm)
-    set loa = $da
+  let cm_a = (v(a_outp) + v(a_outn)) / 2
+  let cm_h = (v(h_outp) + v(h_outn)) / 2
+  let cm_c = (v(c_outp) + v(c_outn)) / 2
+  if cm_a > v(vcm)
+    set low_a = $offset_a
   else
-    set hia = $da
+    set high_a = $offset_a
   end
-  if cmh > v(vcm)
-    set loh = $dh
+  if cm_h > v(vcm)
+    set low_h = $offset_h
   else
-    set hih = $dh
+    set high_h = $offset_h
   end
-  if cmc > v(vcm)
-    set loc = $dc
+  if cm_c > v(vcm)
+    set low_c = $offset_c
   else
-    set hic = $dc
+    set high_c = $offset_c
   end
-  let k = k + 1
+  let step = step + 1
 end
-print cma cmh cmc
-echo "stability: offsets $da $dh $dc V"
-let ota = 1e6 * i(vota_a)
-let cmerr = 1000 * (cma - v(vcm))
-set ota_ua = "$&ota"
-set cm_err_mv = "$&cmerr"
+let cm_worst = 1000 * abs(cm_a - v(vcm))
+if 1000 * abs(cm_h - v(vcm)) > cm_worst
+  let cm_worst = 1000 * abs(cm_h - v(vcm))
+end
+if 1000 * abs(cm_c - v(vcm)) > cm_worst
+  let cm_worst = 1000 * abs(cm_c - v(vcm))
+end
+set cm_worst_mv = "$&cm_worst"
+echo "stability: output common mode within $cm_worst_mv mV of vcm"
+let supply = 1e6 * i(vota_a)
+set supply_ua = "$&supply"
 
-* voltage injection
+* stop when the search has not converged
+if cm_worst > 5
+  echo "stability: no cmc offset holds the output common mode at vcm"
+  quit 1
+end
+
+* inject voltage
 echo "stability: voltage injection"
 alter vzap ac = 0.5
 alter vzan ac = 0.5
@@ -118,17 +129,16 @@ alter vzhp ac = 0.5
 alter vzhn ac = 0.5
 alter vzcc ac = 1
 ac dec 20 10 2g
-let ba1 = v(a_outp) - v(a_outn)
-let da1 = i(vzap) - i(vzan)
-let bh1 = v(h_outp) - v(h_outn)
-let dh1 = i(vzhp) - i(vzhn)
-let bc1 = v(c_cmc)
-let dc1 = i(vzcc)
-let aol = (v(a_oap) - v(a_oan)) / (v(a_vgp) - v(a_vgn))
-set vplot = $curplot
-echo "plot $vplot"
+let b_amp = v(a_outp) - v(a_outn)
+let d_amp = i(vzap) - i(vzan)
+let b_hold = v(h_outp) - v(h_outn)
+let d_hold = i(vzhp) - i(vzhn)
+let b_cm = v(c_cmc)
+let d_cm = i(vzcc)
+let gain = (v(a_oap) - v(a_oan)) / (v(a_vgp) - v(a_vgn))
+set voltage_plot = $curplot
 
-* current injection
+* inject current
 echo "stability: current injection"
 alter vzap ac = 0
 alter vzan ac = 0
@@ -141,55 +151,55 @@ alter izhp ac = 0.5
 alter izhn ac = 0.5
 alter izcc ac = 1
 ac dec 20 10 2g
-let ba1 = {$vplot}.ba1
-let da1 = {$vplot}.da1
-let bh1 = {$vplot}.bh1
-let dh1 = {$vplot}.dh1
-let bc1 = {$vplot}.bc1
-let dc1 = {$vplot}.dc1
-let aol = {$vplot}.aol
 
-* loop gains by Tian
-let ba2 = v(a_outp) - v(a_outn)
-let da2 = i(vzap) - i(vzan)
-let tamp = -1 / (1 - 1 / (2 * (da1 * ba2 - ba1 * da2) + ba1 + da2))
-let bh2 = v(h_outp) - v(h_outn)
-let dh2 = i(vzhp) - i(vzhn)
-let thold = -1 / (1 - 1 / (2 * (dh1 * bh2 - bh1 * dh2) + bh1 + dh2))
-let bc2 = v(c_cmc)
-let dc2 = i(vzcc)
-let tcm = -1 / (1 - 1 / (2 * (dc1 * bc2 - bc1 * dc2) + bc1 + dc2))
+* combine both runs by Tian
+let b1 = {$voltage_plot}.b_amp
+let d1 = {$voltage_plot}.d_amp
+let b2 = v(a_outp) - v(a_outn)
+let d2 = i(vzap) - i(vzan)
+let loop_amp = -1 / (1 - 1 / (2 * (d1 * b2 - b1 * d2) + b1 + d2))
+let b1 = {$voltage_plot}.b_hold
+let d1 = {$voltage_plot}.d_hold
+let b2 = v(h_outp) - v(h_outn)
+let d2 = i(vzhp) - i(vzhn)
+let loop_hold = -1 / (1 - 1 / (2 * (d1 * b2 - b1 * d2) + b1 + d2))
+let b1 = {$voltage_plot}.b_cm
+let d1 = {$voltage_plot}.d_cm
+let b2 = v(c_cmc)
+let d2 = i(vzcc)
+let loop_cm = -1 / (1 - 1 / (2 * (d1 * b2 - b1 * d2) + b1 + d2))
+let gain = {$voltage_plot}.gain
 
-* margins at the first unity crossing
-let magamp = mag(tamp)
-let phamp = 180 + cph(tamp) * 180 / pi
-let maghold = mag(thold)
-let phhold = 180 + cph(thold) * 180 / pi
-let magcm = mag(tcm)
-let phcm = 180 + cph(tcm) * 180 / pi
-let magaol = mag(aol)
-meas ac pm_amp_deg find phamp when magamp=1 fall=1
-meas ac pm_hold_deg find phhold when maghold=1 fall=1
-meas ac pm_cmfb_deg find phcm when magcm=1 fall=1
-meas ac fu_amp when magamp=1 fall=1
-meas ac fu_hold when maghold=1 fall=1
-meas ac fu_cmfb when magcm=1 fall=1
-meas ac fgbw when magaol=1 fall=1
-let a0_db = db(magaol[0])
-let gbw_mhz = fgbw / 1e6
-let fu_amp_mhz = fu_amp / 1e6
-let fu_hold_mhz = fu_hold / 1e6
-let fu_cmfb_mhz = fu_cmfb / 1e6
+* read margins at the first unity crossing
+let mag_amp = mag(loop_amp)
+let phase_amp = 180 + cph(loop_amp) * 180 / pi
+let mag_hold = mag(loop_hold)
+let phase_hold = 180 + cph(loop_hold) * 180 / pi
+let mag_cm = mag(loop_cm)
+let phase_cm = 180 + cph(loop_cm) * 180 / pi
+let mag_gain = mag(gain)
+meas ac margin_amp find phase_amp when mag_amp=1 fall=1
+meas ac margin_hold find phase_hold when mag_hold=1 fall=1
+meas ac margin_cm find phase_cm when mag_cm=1 fall=1
+meas ac unity_amp when mag_amp=1 fall=1
+meas ac unity_hold when mag_hold=1 fall=1
+meas ac unity_cm when mag_cm=1 fall=1
+meas ac unity_gain when mag_gain=1 fall=1
+let dc_gain = db(mag_gain[0])
+let gbw = unity_gain / 1e6
+let crossing_amp = unity_amp / 1e6
+let crossing_hold = unity_hold / 1e6
+let crossing_cm = unity_cm / 1e6
 
-echo "pm_amp_deg = $&pm_amp_deg"
-echo "pm_hold_deg = $&pm_hold_deg"
-echo "pm_cmfb_deg = $&pm_cmfb_deg"
-echo "a0_db = $&a0_db"
-echo "gbw_mhz = $&gbw_mhz"
-echo "ota_ua = $ota_ua"
-echo "fu_amp_mhz = $&fu_amp_mhz"
-echo "fu_hold_mhz = $&fu_hold_mhz"
-echo "fu_cmfb_mhz = $&fu_cmfb_mhz"
-echo "cm_err_mv = $cm_err_mv"
+echo "pm_amp_deg = $&margin_amp"
+echo "pm_hold_deg = $&margin_hold"
+echo "pm_cmfb_deg = $&margin_cm"
+echo "a0_db = $&dc_gain"
+echo "gbw_mhz = $&gbw"
+echo "ota_ua = $supply_ua"
+echo "fu_amp_mhz = $&crossing_amp"
+echo "fu_hold_mhz = $&crossing_hold"
+echo "fu_cmfb_mhz = $&crossing_cm"
+echo "cm_search_mv = $cm_worst_mv"
 .endc
 .end

@@ -34,7 +34,7 @@ cloadeoc eoc 0 10f
 
 * Start every node at 0 V
 .control
-tran 1n 23.5u uic
+tran 10n 23.5u uic
 set wr_vecnames
 set wr_singlescale
 wrdata startup.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

@@ -2,16 +2,16 @@
 
 .subckt mdac_core vgp vgn csap csan csbp csbn cfbp cfbn outp outn
 + trim0 trim1 trim2 trim3 trim4 trim5 rst rstb c1 c1b c2 c2b
-+ vcm vcmi vbn vbp vbnc vbpc vdd vss
++ vcm vcmi vbn vbp vbnc vbpc vbo vdd vss
 
 * Capacitor array with the trim on Cs
 xarray vgp vgn csap csan csbp csbn cfbp cfbn trim0 trim1 trim2 trim3 trim4 trim5
 + rst rstb vcmi vcm vdd vss caparray
 
 * Amplifier, side p summing node on the inverting input
-xota vgn vgp outp outn cmc rst rstb vcm vbn vbp vbnc vbpc vdd vss ota
+xota vgn vgp outp outn cmc rst rstb vcm vbn vbp vbnc vbpc vbo vdd vss ota
 
 * Common-mode feedback
-xcmfb outp outn vcm cmc c1 c1b c2 c2b rst rstb vdd vss cmfb
+xcmfb outp outn vcm cmc c1 c1b c2 c2b rst rstb vbp vdd vss cmfb
 
 .ends mdac_core

@@ -127,7 +127,8 @@ save v(vdd) v(clk) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) 
 + v(dout8) v(dout9) v(pse) v(pseb) v(s1e) v(s1eb) v(s1l) v(s1lb) v(sr) v(srb) v(pa) v(pab)
 + v(dacp) v(dacpb) v(dacn) v(dacnb) v(dacz) v(daczb) v(cfo) v(cfob) v(ins) v(insb) v(rst) v(rstb)
 + v(c1) v(c1b) v(c2) v(c2b) v(trkc) v(trkcb) v(clkc) v(clkcb)
-tran 50p 10u
++ i(vron_vgp) i(vron_csap) i(vron_csbp) i(vron_cfbp) i(vron_cmpp)
+tran 1n 10u
 echo "progress: frame simulated"
 
 * Treat a switch as closed while either of its gates is past mid-supply
@@ -194,25 +195,25 @@ foreach t 2 6 10 14 18 22 26 30 34
   let gap = closes - late
   let dac_gap = dac_closes - late
   let pse_gap = closes - early
-  if lead < lead_min
+  if lead lt lead_min
     let lead_min = lead
   end
-  if lead > lead_max
+  if lead gt lead_max
     let lead_max = lead
   end
-  if gap < pa_min
+  if gap lt pa_min
     let pa_min = gap
   end
-  if gap > pa_max
+  if gap gt pa_max
     let pa_max = gap
   end
-  if dac_gap < dac_min
+  if dac_gap lt dac_min
     let dac_min = dac_gap
   end
-  if dac_gap > dac_max
+  if dac_gap gt dac_max
     let dac_max = dac_gap
   end
-  if pse_gap < pse_pa_min
+  if pse_gap lt pse_pa_min
     let pse_pa_min = pse_gap
   end
   if $t = 2
@@ -225,16 +226,16 @@ foreach t 2 6 10 14 18 22 26 30 34
     end
     let lead = late - early
     let gap = closes - late
-    if lead < lead_min
+    if lead lt lead_min
       let lead_min = lead
     end
-    if lead > lead_max
+    if lead gt lead_max
       let lead_max = lead
     end
-    if gap < cfo_min
+    if gap lt cfo_min
       let cfo_min = gap
     end
-    if gap > cfo_max
+    if gap gt cfo_max
       let cfo_max = gap
     end
   end
@@ -258,19 +259,19 @@ foreach t 4 8 12 16 20 24 28 32 36
   let gap = closes - opens
   let dac_gap = closes - dac_opens
   let pse_gap = pse_closes - opens
-  if gap < pa_min
+  if gap lt pa_min
     let pa_min = gap
   end
-  if gap > pa_max
+  if gap gt pa_max
     let pa_max = gap
   end
-  if dac_gap < dac_min
+  if dac_gap lt dac_min
     let dac_min = dac_gap
   end
-  if dac_gap > dac_max
+  if dac_gap gt dac_max
     let dac_max = dac_gap
   end
-  if pse_gap < pse_pa_min
+  if pse_gap lt pse_pa_min
     let pse_pa_min = pse_gap
   end
 end
@@ -290,10 +291,10 @@ end
 let sr_s1l_min = closes - opens
 let sr_s1l_max = closes - opens
 let gap = closes - cfo_opens
-if gap < cfo_min
+if gap lt cfo_min
   let cfo_min = gap
 end
-if gap > cfo_max
+if gap gt cfo_max
   let cfo_max = gap
 end
 echo "progress: sampling and amplification edges measured"
@@ -310,15 +311,15 @@ let expected[6] = 3
 let expected[7] = 1
 let expected[8] = 2
 let cycle = 0
-while cycle < 9
+while cycle lt 9
   let at = frame + (2.5 + 4 * cycle) * tick
   set when = "$&at"
   meas tran level_p find on_dacp at=$when
   meas tran level_n find on_dacn at=$when
   meas tran level_z find on_dacz at=$when
-  let selected = (level_p > vh) + 2 * (level_n > vh) + 3 * (level_z > vh)
-  let count = (level_p > vh) + (level_n > vh) + (level_z > vh)
-  if selected <> expected[cycle] | count <> 1
+  let selected = (level_p gt vh) + 2 * (level_n gt vh) + 3 * (level_z gt vh)
+  let count = (level_p gt vh) + (level_n gt vh) + (level_z gt vh)
+  if selected ne expected[cycle] | count ne 1
     let dac_errors = dac_errors + 1
   end
   let cycle = cycle + 1
@@ -326,7 +327,7 @@ end
 
 * CMFB clocks at every clock edge of the last 70 ticks
 let edge = 0
-while edge < 70
+while edge lt 70
   let start = frame - 30 * tick + edge * tick + 30e-9
   set td = "$&start"
   let opens = 0
@@ -337,10 +338,10 @@ while edge < 70
     let missing = missing + 1
   end
   let gap = closes - opens
-  if gap < cmfb_min
+  if gap lt cmfb_min
     let cmfb_min = gap
   end
-  if gap > cmfb_max
+  if gap gt cmfb_max
     let cmfb_max = gap
   end
   let start = start + tick / 2
@@ -353,10 +354,10 @@ while edge < 70
     let missing = missing + 1
   end
   let gap = closes - opens
-  if gap < cmfb_min
+  if gap lt cmfb_min
     let cmfb_min = gap
   end
-  if gap > cmfb_max
+  if gap gt cmfb_max
     let cmfb_max = gap
   end
   let edge = edge + 1
@@ -374,10 +375,10 @@ foreach t 1 5 9 13 17 21 25 29 33 37
     let missing = missing + 1
   end
   let gap = fires - opens
-  if gap < clkc_min
+  if gap lt clkc_min
     let clkc_min = gap
   end
-  if gap > clkc_max
+  if gap gt clkc_max
     let clkc_max = gap
   end
 end
@@ -389,9 +390,9 @@ set when = "$&at"
 let code = 0
 let weight = 1
 let bit = 0
-while bit < 10
+while bit lt 10
   meas tran level find v(dout$&bit) at=$when
-  let code = code + weight * (level > vh)
+  let code = code + weight * (level gt vh)
   let weight = weight * 2
   let bit = bit + 1
 end
@@ -440,7 +441,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   set gate = $gates[$k]
   set probe = $probes[$k]
   set name = $names[$k]
-  if $k < 11
+  if $k lt 11
     alter vgate_$gate dc=$gate_on
     alter vgateb_$gate dc=0
   end
