@@ -15,28 +15,30 @@ rrefn vrefn_s vrefn 10
 vcmi_source vcmi_s 0 0.9
 rcmi vcmi_s vcmi 200
 
-* Input at code 819 of the ideal converter
+* Input, 0.4 V differential
 vinp_source vinp_s 0 1.0
 rinp vinp_s vinp 50
 vinn_source vinn_s 0 0.6
 rinn vinn_s vinn 50
 
 * Clock, reset and test pin
+* Hold rst_n low across a rising clock edge: Icarus sees no edge in a level that is low from
+* time zero, so a reset released before the first clock edge leaves the RTL unknown.
 vclk clk_s 0 pulse(0 {vdd} 62.5n 0.2n 0.2n 62.3n 125n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 30n 0 30.2n {vdd})
+vrst rst_s 0 pwl(0 0 100n 0 100.2n {vdd})
 rrst rst_s rst_n 1k
 vtest test_s 0 0
 rtest test_s test 1k
 
 * Decisions of nine cycles and the final one
 * Digits 2 0 1 1 2 0 1 2 0, the fourth with the upper comparator alone high, then b = 1: code 649.
-vqtop qtop_s 0 pwl(0 0 5077.6n 0 5077.8n {vdd} 5577.6n {vdd} 5577.8n 0 6577.6n 0 6577.8n {vdd}
-+ 7577.6n {vdd} 7577.8n 0 8577.6n 0 8577.8n {vdd} 9077.6n {vdd} 9077.8n 0 9577.6n 0 9577.8n {vdd})
+vqtop qtop_s 0 pwl(0 0 5202.6n 0 5202.8n {vdd} 5702.6n {vdd} 5702.8n 0 6702.6n 0 6702.8n {vdd}
++ 7702.6n {vdd} 7702.8n 0 8702.6n 0 8702.8n {vdd} 9202.6n {vdd} 9202.8n 0 9702.6n 0 9702.8n {vdd})
 rqtop qtop_s qtop 1k
-vqbot qbot_s 0 pwl(0 0 5077.6n 0 5077.8n {vdd} 5577.6n {vdd} 5577.8n 0 6077.6n 0 6077.8n {vdd}
-+ 6577.6n {vdd} 6577.8n 0 7077.6n 0 7077.8n {vdd} 7577.6n {vdd} 7577.8n 0 8077.6n 0 8077.8n {vdd}
-+ 9077.6n {vdd} 9077.8n 0)
+vqbot qbot_s 0 pwl(0 0 5202.6n 0 5202.8n {vdd} 5702.6n {vdd} 5702.8n 0 6202.6n 0 6202.8n {vdd}
++ 6702.6n {vdd} 6702.8n 0 7202.6n 0 7202.8n {vdd} 7702.6n {vdd} 7702.8n 0 8202.6n 0 8202.8n {vdd}
++ 9202.6n {vdd} 9202.8n 0)
 rqbot qbot_s qbot 1k
 
 * Sequencer, phase generator and switches
@@ -76,46 +78,57 @@ xload_trk_p vdd trkcb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32
 xload_clkc_n vss clkc vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_clkc_p vdd clkcb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Switch copy for the on-resistance sweep
-vron_sweep ron_sweep 0 0.8
+* Switch copy for the on-resistance check
+* Each switch in turn is closed alone while every port follows a slow ramp and its probe port
+* sits 10 mV above the rest, so the probe current gives Ron over the signal range.
+vron_sweep ron_sweep 0 pwl(0 0.8 50n 0.8 100n 0.8 900n 1.0 940n 1.0 950n 0.8 1000n 0.8 1800n 1.0
++ 1840n 1.0 1850n 0.8 1900n 0.8 2700n 1.0 2740n 1.0 2750n 0.3 2800n 0.3 3600n 1.3 3640n 1.3
++ 3650n 0.3 3700n 0.3 4500n 1.3 4540n 1.3 4550n 0.3 4600n 0.3 5400n 1.3 5440n 1.3 5450n 0.3
++ 5500n 0.3 6300n 1.3 6340n 1.3 6350n 0.3 6400n 0.3 7200n 1.3 7240n 1.3 7250n 0.3 7300n 0.3
++ 8100n 1.3 8140n 1.3 8150n 0.3 8200n 0.3 9000n 1.3 9040n 1.3 9050n 0.3 9100n 0.3 9900n 1.3
++ 9940n 1.3)
 vron_vinp ron_vinp ron_sweep 0
 vron_vinn ron_vinn ron_sweep 0
 vron_vrefp ron_vrefp ron_sweep 0
 vron_vrefn ron_vrefn ron_sweep 0
 vron_vcm ron_vcm ron_sweep 0
 vron_vcmi ron_vcmi ron_sweep 0
-vron_vgp ron_vgp ron_sweep 0
+vron_vgp ron_vgp ron_sweep pwl(0 0 60n 0 61n 0.01 925n 0.01 926n 0 1860n 0 1861n 0.01 2725n 0.01
++ 2726n 0)
 vron_vgn ron_vgn ron_sweep 0
-vron_csap ron_csap ron_sweep 0
+vron_csap ron_csap ron_sweep pwl(0 0 960n 0 961n 0.01 1825n 0.01 1826n 0)
 vron_csan ron_csan ron_sweep 0
-vron_csbp ron_csbp ron_sweep 0
+vron_csbp ron_csbp ron_sweep pwl(0 0 2760n 0 2761n 0.01 3625n 0.01 3626n 0 3660n 0 3661n 0.01
++ 4525n 0.01 4526n 0 5460n 0 5461n 0.01 6325n 0.01 6326n 0 6360n 0 6361n 0.01 7225n 0.01 7226n 0
++ 7260n 0 7261n 0.01 8125n 0.01 8126n 0)
 vron_csbn ron_csbn ron_sweep 0
-vron_cfbp ron_cfbp ron_sweep 0
+vron_cfbp ron_cfbp ron_sweep pwl(0 0 4560n 0 4561n 0.01 5425n 0.01 5426n 0)
 vron_cfbn ron_cfbn ron_sweep 0
 vron_outp ron_outp ron_sweep 0
 vron_outn ron_outn ron_sweep 0
-vron_cmpp ron_cmpp ron_sweep 0
+vron_cmpp ron_cmpp ron_sweep pwl(0 0 8160n 0 8161n 0.01 9025n 0.01 9026n 0 9060n 0 9061n 0.01
++ 9925n 0.01 9926n 0)
 vron_cmpn ron_cmpn ron_sweep 0
-vgate_s1e ron_s1e 0 0
-vgateb_s1e ron_s1eb 0 {vdd}
-vgate_pse ron_pse 0 0
-vgateb_pse ron_pseb 0 {vdd}
-vgate_pa ron_pa 0 0
-vgateb_pa ron_pab 0 {vdd}
-vgate_s1l ron_s1l 0 0
-vgateb_s1l ron_s1lb 0 {vdd}
-vgate_sr ron_sr 0 0
-vgateb_sr ron_srb 0 {vdd}
-vgate_cfo ron_cfo 0 0
-vgateb_cfo ron_cfob 0 {vdd}
-vgate_dacp ron_dacp 0 0
-vgateb_dacp ron_dacpb 0 {vdd}
-vgate_dacn ron_dacn 0 0
-vgateb_dacn ron_dacnb 0 {vdd}
-vgate_dacz ron_dacz 0 0
-vgateb_dacz ron_daczb 0 {vdd}
-vgate_ins ron_ins 0 0
-vgateb_ins ron_insb 0 {vdd}
+vgate_s1e ron_s1e 0 pwl(0 0 55n 0 56n {vdd} 930n {vdd} 931n 0)
+vgateb_s1e ron_s1eb 0 pwl(0 {vdd} 55n {vdd} 56n 0 930n 0 931n {vdd})
+vgate_pse ron_pse 0 pwl(0 0 955n 0 956n {vdd} 1830n {vdd} 1831n 0)
+vgateb_pse ron_pseb 0 pwl(0 {vdd} 955n {vdd} 956n 0 1830n 0 1831n {vdd})
+vgate_pa ron_pa 0 pwl(0 0 1855n 0 1856n {vdd} 2730n {vdd} 2731n 0)
+vgateb_pa ron_pab 0 pwl(0 {vdd} 1855n {vdd} 1856n 0 2730n 0 2731n {vdd})
+vgate_s1l ron_s1l 0 pwl(0 0 2755n 0 2756n {vdd} 3630n {vdd} 3631n 0)
+vgateb_s1l ron_s1lb 0 pwl(0 {vdd} 2755n {vdd} 2756n 0 3630n 0 3631n {vdd})
+vgate_sr ron_sr 0 pwl(0 0 3655n 0 3656n {vdd} 4530n {vdd} 4531n 0)
+vgateb_sr ron_srb 0 pwl(0 {vdd} 3655n {vdd} 3656n 0 4530n 0 4531n {vdd})
+vgate_cfo ron_cfo 0 pwl(0 0 4555n 0 4556n {vdd} 5430n {vdd} 5431n 0)
+vgateb_cfo ron_cfob 0 pwl(0 {vdd} 4555n {vdd} 4556n 0 5430n 0 5431n {vdd})
+vgate_dacp ron_dacp 0 pwl(0 0 5455n 0 5456n {vdd} 6330n {vdd} 6331n 0)
+vgateb_dacp ron_dacpb 0 pwl(0 {vdd} 5455n {vdd} 5456n 0 6330n 0 6331n {vdd})
+vgate_dacn ron_dacn 0 pwl(0 0 6355n 0 6356n {vdd} 7230n {vdd} 7231n 0)
+vgateb_dacn ron_dacnb 0 pwl(0 {vdd} 6355n {vdd} 6356n 0 7230n 0 7231n {vdd})
+vgate_dacz ron_dacz 0 pwl(0 0 7255n 0 7256n {vdd} 8130n {vdd} 8131n 0)
+vgateb_dacz ron_daczb 0 pwl(0 {vdd} 7255n {vdd} 7256n 0 8130n 0 8131n {vdd})
+vgate_ins ron_ins 0 pwl(0 0 8155n 0 8156n {vdd} 9030n {vdd} 9031n 0)
+vgateb_ins ron_insb 0 pwl(0 {vdd} 8155n {vdd} 8156n 0 9030n 0 9031n {vdd})
 xron ron_vinp ron_vinn ron_vrefp ron_vrefn ron_vcm ron_vcmi ron_vgp ron_vgn ron_csap ron_csan
 + ron_csbp ron_csbn ron_cfbp ron_cfbn ron_outp ron_outn ron_cmpp ron_cmpn
 + ron_s1e ron_s1eb ron_pse ron_pseb ron_pa ron_pab ron_s1l ron_s1lb ron_sr ron_srb ron_cfo ron_cfob
@@ -128,7 +141,7 @@ save v(vdd) v(clk) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) 
 + v(dacp) v(dacpb) v(dacn) v(dacnb) v(dacz) v(daczb) v(cfo) v(cfob) v(ins) v(insb) v(rst) v(rstb)
 + v(c1) v(c1b) v(c2) v(c2b) v(trkc) v(trkcb) v(clkc) v(clkcb)
 + i(vron_vgp) i(vron_csap) i(vron_csbp) i(vron_cfbp) i(vron_cmpp)
-tran 1n 10u
+tran 5n 10u
 echo "progress: frame simulated"
 
 * Treat a switch as closed while either of its gates is past mid-supply
@@ -148,11 +161,11 @@ let on_c1 = (v(c1) + supply - v(c1b) + abs(v(c1) - supply + v(c1b))) / 2
 let on_c2 = (v(c2) + supply - v(c2b) + abs(v(c2) - supply + v(c2b))) / 2
 let on_trkc = (v(trkc) + supply - v(trkcb) + abs(v(trkc) - supply + v(trkcb))) / 2
 let on_clkc = (v(clkc) + supply - v(clkcb) + abs(v(clkc) - supply + v(clkcb))) / 2
-let dac_sum = on_dacp + on_dacn + on_dacz
-let on_dac = (dac_sum + abs(dac_sum)) / 2
+* Only one DAC select closes in a cycle, so their sum crosses mid-supply with it
+let on_dac = on_dacp + on_dacn + on_dacz
 
 * Start of tick 0 of the frame and one tick
-let frame = 4937.6e-9
+let frame = 5062.6e-9
 let tick = 125e-9
 let missing = 0
 let lead_min = 1
@@ -165,7 +178,6 @@ let pse_pa_min = 1
 let cfo_min = 1
 let cfo_max = -1
 let sr_s1l_min = 1
-let sr_s1l_max = -1
 let cmfb_min = 1
 let cmfb_max = -1
 let clkc_min = 1
@@ -289,7 +301,6 @@ if opens = 0 | cfo_opens = 0 | closes = 0
   let missing = missing + 1
 end
 let sr_s1l_min = closes - opens
-let sr_s1l_max = closes - opens
 let gap = closes - cfo_opens
 if gap lt cfo_min
   let cfo_min = gap
@@ -325,9 +336,9 @@ while cycle lt 9
   let cycle = cycle + 1
 end
 
-* CMFB clocks at every clock edge of the last 70 ticks
+* CMFB clocks at every clock edge of the last 66 ticks
 let edge = 0
-while edge lt 70
+while edge lt 66
   let start = frame - 30 * tick + edge * tick + 30e-9
   set td = "$&start"
   let opens = 0
@@ -397,7 +408,6 @@ while bit lt 10
   let bit = bit + 1
 end
 
-echo "missing_edges = $&missing"
 echo "dac_select_errors = $&dac_errors"
 echo "frame_code = $&code"
 let value = lead_min * 1e9
@@ -429,35 +439,31 @@ echo "clkc_delay_min_ns = $&value"
 let value = clkc_max * 1e9
 echo "clkc_delay_max_ns = $&value"
 
-* Sweep each switch alone, 10 mV across it
-set gate_on = "$&supply"
-set gates = ( s1e pse pa s1l sr cfo dacp dacn dacz ins ins )
+* Read Ron of each switch in its window
+set names = ( ron_s1e_kohm ron_pse_kohm ron_pa_kohm ron_s1l_kohm ron_sr_kohm ron_cfo_kohm
++ ron_dacp_kohm ron_dacn_kohm ron_dacz_kohm ron_ins_kohm ron_insb_kohm )
 set probes = ( vgp csap vgp csbp csbp cfbp csbp csbp csbp cmpp cmpp )
-set names = ( s1e pse pa s1l sr cfo dacp dacn dacz ins insb )
-set lows = ( 0.8 0.8 0.8 0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.3 )
-set highs = ( 1.0 1.0 1.0 1.3 1.3 1.3 1.3 1.3 1.3 1.3 1.3 )
-set worst = 0
+set starts = ( 100n 1000n 1900n 2800n 3700n 4600n 5500n 6400n 7300n 8200n 9100n )
+set stops = ( 900n 1800n 2700n 3600n 4500n 5400n 6300n 7200n 8100n 9000n 9900n )
+let ron_worst = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11
-  set gate = $gates[$k]
-  set probe = $probes[$k]
   set name = $names[$k]
-  if $k lt 11
-    alter vgate_$gate dc=$gate_on
-    alter vgateb_$gate dc=0
-  end
-  alter vron_$probe dc=0.01
-  dc vron_sweep $lows[$k] $highs[$k] 0.02
+  set probe = $probes[$k]
   let ron = 0.01 / abs(i(vron_$probe))
-  let value = vecmax(ron) / 1000
-  echo "ron_${name}_kohm = $&value"
-  let value = (value + $worst + abs(value - $worst)) / 2
-  set worst = "$&value"
-  alter vron_$probe dc=0
-  alter vgate_$gate dc=0
-  alter vgateb_$gate dc=$gate_on
+  let ron_max = 0
+  meas tran ron_max max ron from=$starts[$k] to=$stops[$k]
+  if ron_max = 0
+    let missing = missing + 1
+  end
+  let value = ron_max / 1000
+  echo "$name = $&value"
+  if value gt ron_worst
+    let ron_worst = value
+  end
 end
 
 * Time constant with the 1 pF of the sampling capacitor
-echo "ron_c_max_ns = $worst"
+echo "missing_edges = $&missing"
+echo "ron_c_max_ns = $&ron_worst"
 .endc
 .end

@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each entry records a design failure met while the converter was built: what failed, its
+cause and its fix.
+
+OTA, CMFB and bias
+------------------
+
+Standard-threshold PMOS
+   The first OTA used pfet_01v8, whose threshold is about 1.1 V at tt and 1.3 V at ss_cold.
+   It left no headroom at 1.62 V. Every analog device in the OTA, CMFB and bias now uses the
+   low-threshold types.
+
+Second-stage current following the first-stage level
+   With a plain common-source second stage, a 75 mV offset in the first-stage common-mode
+   loop (from mirror errors) made the second-stage current 3.9 times too large and put the
+   output common mode 160 mV off. The switched-capacitor CMFB could not absorb it, because
+   its correction range is cmc − vbp. The second stage is now an NMOS pair on a shared tail,
+   and the first-stage loop only sets that tail's headroom.
+
+First-stage common-mode sense at ss_cold
+   A PMOS sense pair had no tail headroom at ss_cold. It is now an NMOS pair that steers
+   15 µA into the fold nodes.
+
+Gain at ff_hot
+   A0 was 78 dB at ff_hot, because the PMOS cascode bias left the cascodes in triode. The
+   cascode bias diode and the PMOS unit were resized, giving 93.8 dB.
+
+Stability bench operating point
+   With the switches held, cmc and the summing nodes had no DC path, and junction leakage
+   pulled the summing nodes to ground, which turned the OTA off in the AC run. The bench now
+   ties each summing node to vcmi through 1 MΩ of res_high_po and finds the charge that the
+   refresh capacitors hold by a bounded bisection of the injection source's DC offset.
+
+Negative AC magnitude ignored
+   ngspice ignored a negative AC magnitude set by alter on the n-side injection sources, so
+   the differential injection was silently common mode. Those sources now use a 180° phase.
+
+Comparator and ladder
+---------------------
+
+Standard-threshold switches at ss_cold
+   The comparator's standard-threshold transmission gates measured 290 to 740 kΩ at 0.8 to
+   0.9 V at 1.62 V and −40 °C. The top plates were never reset and the thresholds came out
+   at ±294 mV. Every switch is now low-threshold (about 15 kΩ for a 1/2 µm gate there).
+
+Kick through the ladder taps
+   The tail's edge pulled the top plates down by about 150 mV, and the reference switches
+   carried this through the 11 kΩ taps to the other comparator, giving offsets of −27 and
+   +42 mV. The taps got MIM decoupling, the tail was made weaker, and a 9 fF MIM capacitor
+   from clk to each top plate cancels the kick.
+
+Reference-switch charge
+   The channel charge the reference switches draw from the taps differs between 0.7 V and
+   0.9 V, which cost about 4 mV. A dummy switch of the same size on each reference input,
+   clocked in opposition, returns that charge.
+
+State-dependent latch load
+   A NAND latch on the StrongARM outputs loaded them differently for each held state,
+   giving ±7 mV of hysteresis. Minimum inverters now buffer the outputs into a NOR latch.
+
+Tap recovery (open)
+   The taps recover with a time constant of about 40 ns (11 kΩ and 3.6 pF), so at a 10 ns
+   strobe delay the tap difference is still about 2 mV low. Both thresholds move toward zero
+   by 3 to 4 mV. The shift is the same in every sample and the redundancy of ±200 mV covers
+   it.
+
+Sequencer, phase generator and switches
+---------------------------------------
+
+Transmission-gate dead zone
+   Standard-threshold transmission gates measured about 90 kΩ near 0.8 V at ss_cold, where
+   both devices were off. Low-threshold devices bring the worst case to 2.0 to 2.5 kΩ.
+
+Reset in Icarus
+   With RST_N low from time zero and released before the first clock edge, every sequencer
+   output stayed at 0, because Icarus sees no negative edge on a level that starts low. The
+   benches hold RST_N low across at least one rising clock edge.
+
+Restarted co-simulation
+   A DC sweep after a transient restarted d_cosim, and a DC sweep before it left the RTL
+   dead. Switch resistance is measured inside the transient, on a copy of the switches
+   driven by slow ramps.
+
+Whole circuit
+-------------
+
+Simulation time of a frame
+   The first whole-circuit frame took about 300 s of CPU at tt on one thread, far over the
+   minute a frame that the CPU budget allows. Every CLK edge cost about 80 accepted time
+   points, because the CMFB clocks toggle every half tick and each edge ran through the
+   phase generator's chains of gates, and every time point evaluated about 650 transistors.
+   The copy of the trim array on Cf is now wired to the centre code without switches, which
+   removes 48 transistors, and the phase generator is being reduced.
