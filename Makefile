@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 convert: all
 	signoff sim signoff/adc.toml convert --corner tt
 
-test: all
+test: all rtl-check
 	/usr/bin/python3 -m pytest -q tests
 
 RTL := rtl/thermometer_decoder.sv rtl/correction_cell.sv rtl/correction.sv rtl/sequencer.sv

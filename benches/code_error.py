@@ -58,13 +58,14 @@ def conversions(columns, vdd):
     vrefp, vrefn = column(columns, "vrefp"), column(columns, "vrefn")
     half = vdd / 2
 
-    # Find each EOC pulse
+    # Find the middle of each EOC pulse in time; points crowd at the edges
     pulses, start = [], None
     for index in range(1, len(time)):
         if eoc[index - 1] < half <= eoc[index]:
-            start = index
+            start = time[index]
         elif start is not None and eoc[index - 1] >= half > eoc[index]:
-            pulses.append((start + index) // 2)
+            middle = (start + time[index]) / 2
+            pulses.append(min(range(len(time)), key=lambda i: abs(time[i] - middle)))
             start = None
 
     # Read the code and the applied input at the middle of each pulse

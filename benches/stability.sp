@@ -128,7 +128,7 @@ alter vzan ac = 0.5
 alter vzhp ac = 0.5
 alter vzhn ac = 0.5
 alter vzcc ac = 1
-ac dec 20 10 2g
+ac dec 20 10 20g
 let b_amp = v(a_outp) - v(a_outn)
 let d_amp = i(vzap) - i(vzan)
 let b_hold = v(h_outp) - v(h_outn)
@@ -150,7 +150,7 @@ alter izan ac = 0.5
 alter izhp ac = 0.5
 alter izhn ac = 0.5
 alter izcc ac = 1
-ac dec 20 10 2g
+ac dec 20 10 20g
 
 * combine both runs by Tian
 let b1 = {$voltage_plot}.b_amp
@@ -184,9 +184,7 @@ meas ac margin_cm find phase_cm when mag_cm=1 fall=1
 meas ac unity_amp when mag_amp=1 fall=1
 meas ac unity_hold when mag_hold=1 fall=1
 meas ac unity_cm when mag_cm=1 fall=1
-meas ac unity_gain when mag_gain=1 fall=1
 let dc_gain = db(mag_gain[0])
-let gbw = unity_gain / 1e6
 let crossing_amp = unity_amp / 1e6
 let crossing_hold = unity_hold / 1e6
 let crossing_cm = unity_cm / 1e6
@@ -195,7 +193,15 @@ echo "pm_amp_deg = $&margin_amp"
 echo "pm_hold_deg = $&margin_hold"
 echo "pm_cmfb_deg = $&margin_cm"
 echo "a0_db = $&dc_gain"
-echo "gbw_mhz = $&gbw"
+
+* Skip the GBW when the in-loop gain never falls to 1, as in an unstable loop
+if vecmin(mag_gain) < 1
+  meas ac unity_gain when mag_gain=1 fall=1
+  let gbw = unity_gain / 1e6
+  echo "gbw_mhz = $&gbw"
+else
+  echo "stability: the in-loop gain never falls to 1, so no GBW is given"
+end
 echo "ota_ua = $supply_ua"
 echo "fu_amp_mhz = $&crossing_amp"
 echo "fu_hold_mhz = $&crossing_hold"

@@ -101,9 +101,26 @@ def test_missing_frame_fails(tmp_path, capsys):
 def test_undecided_bit_fails(tmp_path, capsys):
     path = write_table(tmp_path / "t.dat", [(centre(1), 1)])
     lines = path.read_text().splitlines()
-    words = lines[4].split()
-    words[6] = "0.9"
-    lines[4] = " ".join(words)
+    for number in (3, 4, 5):
+        words = lines[number].split()
+        words[6] = "0.9"
+        lines[number] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
     status, out = run(capsys, path, 1)
     assert status == 1 and "error_lsb" not in out
+
+
+def test_input_kick_at_the_edge_is_not_read(tmp_path, capsys):
+    # Many points crowd at the rising edge of EOC while the input recovers from the switching kick
+    names = ["time", "vinp", "vinn", "vrefp", "vrefn", "eoc"] + [f"dout{i}" for i in range(10)]
+    x, code = centre(300), 300
+    bits = [VDD * ((code >> i) & 1) for i in range(10)]
+    rows, t = [" ".join(names)], 0.0
+    samples = [(0.0, 0, 0.0)] + [(1e-9 + k * 1e-11, VDD, 0.05) for k in range(50)] + [(60e-9, VDD, 0.0), (120e-9, VDD, 0.0), (130e-9, 0, 0.0)]
+    for when, eoc, kick in samples:
+        row = [when, 0.8 + x / 2 + kick, 0.8 - x / 2, 0.8 + VREF / 2, 0.8 - VREF / 2, eoc] + bits
+        rows.append(" ".join(f"{value:.9g}" for value in row))
+    path = tmp_path / "t.dat"
+    path.write_text("\n".join(rows) + "\n")
+    status, out = run(capsys, path, 1)
+    assert status == 0 and out.strip().endswith("error_lsb = 0")

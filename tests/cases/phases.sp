@@ -143,6 +143,7 @@ save v(vdd) v(clk) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) 
 + i(vron_vgp) i(vron_csap) i(vron_csbp) i(vron_cfbp) i(vron_cmpp)
 tran 5n 10u
 echo "progress: frame simulated"
+rusage trantime tranpoints traniter
 
 * Treat a switch as closed while either of its gates is past mid-supply
 let supply = vecmax(v(vdd))
