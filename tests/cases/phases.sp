@@ -184,6 +184,7 @@ let cmfb_max = -1
 let clkc_min = 1
 let clkc_max = -1
 let dac_errors = 0
+let ins_gap = -1
 
 * Open sampling, close amplification: ticks 2, 6, ..., 34
 foreach t 2 6 10 14 18 22 26 30 34
@@ -251,6 +252,12 @@ foreach t 2 6 10 14 18 22 26 30 34
     if gap gt cfo_max
       let cfo_max = gap
     end
+    let ins_falls = 0
+    meas tran ins_falls when v(ins)=$half fall=1 td=$td
+    if ins_falls = 0
+      let missing = missing + 1
+    end
+    let ins_gap = ins_falls - late
   end
 end
 
@@ -431,6 +438,8 @@ let value = cfo_max * 1e9
 echo "cfo_gap_max_ns = $&value"
 let value = sr_s1l_min * 1e9
 echo "sr_s1l_gap_ns = $&value"
+let value = ins_gap * 1e9
+echo "ins_after_s1l_ns = $&value"
 let value = cmfb_min * 1e9
 echo "cmfb_gap_min_ns = $&value"
 let value = cmfb_max * 1e9
