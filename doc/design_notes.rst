@@ -83,6 +83,19 @@ Restarted co-simulation
    dead. Switch resistance is measured inside the transient, on a copy of the switches
    driven by slow ramps.
 
+Delays on falling RC edges
+   The first single-stage delays discharged an RC node through the NMOS leg. Their gaps came
+   out 2.3 to 2.5 times longer at ss_cold than at ff_hot, more than a 2 to 5 ns window
+   allows, because the switching threshold of the reading gate drops at ss_cold, which
+   lengthens a falling crossing and shortens a rising one. Delays with one timed edge (c1 and
+   c2, cfo, clkc) now rise through a resistor in the PMOS leg, with a spread of 1.6 to 1.8.
+   The two nodes that time both edges are read by inverters with a strong NMOS.
+
+Comparator clock spread
+   clkc made as a NOR of a falling RC node spread from 5.2 to 12.2 ns over the corners. It
+   is now a NAND of strobe and a rising RC node, which gives 5.4 to 9.0 ns and clears clkc
+   as soon as strobe falls.
+
 Whole circuit
 -------------
 
@@ -92,4 +105,20 @@ Simulation time of a frame
    points, because the CMFB clocks toggle every half tick and each edge ran through the
    phase generator's chains of gates, and every time point evaluated about 650 transistors.
    The copy of the trim array on Cf is now wired to the centre code without switches, which
-   removes 48 transistors, and the phase generator is being reduced.
+   removes 48 transistors. The phase generator was rebuilt with one RC delay a phase pair
+   and short drivers, from 314 to 110 transistors, which brought the same stretch from
+   25,796 to 17,322 accepted time points. Each CLK edge still costs about 66 points,
+   because the CMFB is refreshed every half tick. One whole-circuit frame at ss_cold now
+   takes 133 s of CPU on one thread: the convert deck cut to 10.9 µs (reset, 40 idle ticks
+   and one conversion, which gave the right code), run once through signoff sim and once in
+   plain ngspice for the counts of 13,447 accepted and 4,851 rejected time points. The
+   convert bench's 62 µs therefore takes about 13 minutes at ss_cold, over the plan's 6.
+
+Gain at the centre code (open)
+   At the untrimmed centre code the first-cycle gain reads G/2 − 1 = −0.038 % at tt and
+   −0.053 % at ss_cold after 250 ns (gain bench), which misses the specification's 0.05 %
+   at ss_cold. With a 2 µs amplification phase the tt error is −0.024 %, so about a third
+   is settling and the rest is static. The static part is not explained by the OTA's gain
+   (about 95 dB open loop), and its cause is still open. One trim step moves G/2 by
+   0.025 %, so the trim procedure, which is not built yet, will choose a code about two
+   steps above the centre.
