@@ -7,14 +7,14 @@ First-cycle interstage gain with the committed trim code
 .include $ROOT/benches/macro_sources.spice
 
 * Inputs of +-0.175 V, each sampled in S1 and amplified in one 250 ns A1
-.param tick=125n edge=0.3n
-.param a1={10n+24*tick} a2={10n+48*tick}
+.param tick=125n edge=0.45n
+.param a1={11n+24*tick} a2={11n+48*tick}
 vinp_source vinp_drive 0 pwl(0 0.8875 {a1+4*tick} 0.8875 {a1+4*tick+50n} 0.7125)
 vinn_source vinn_drive 0 pwl(0 0.7125 {a1+4*tick} 0.7125 {a1+4*tick+50n} 0.8875)
 rvinp vinp_drive vinp 100
 rvinn vinn_drive vinn 100
 
-* Phases as the sequencer drives them, on clock edges
+* Phases as the sequencer drives them, 0.35 ns after the clock crosses mid-rise
 vamp amp_drive 0 pwl(0 0 {a1+edge} 0 {a1+edge+0.2n} {vdd} {a1+2*tick+edge} {vdd} {a1+2*tick+edge+0.2n} 0
 + {a2+edge} 0 {a2+edge+0.2n} {vdd} {a2+2*tick+edge} {vdd} {a2+2*tick+edge+0.2n} 0)
 vs1 s1_drive 0 pwl(0 {vdd} {a1+edge} {vdd} {a1+edge+0.2n} 0 {a1+2*tick+edge} 0 {a1+2*tick+edge+0.2n} {vdd}

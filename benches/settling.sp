@@ -6,8 +6,8 @@ Residue settling at the end of 250 ns phases
 .include $ROOT/spice/adc_analog.spice
 .include $ROOT/benches/macro_sources.spice
 
-* Phase grid: ticks of 125 ns from the first clock edge
-.param tick=125n t0=10.3n lsb={2*vref/1024}
+* Phase grid: ticks of 125 ns, 0.35 ns after each clock edge as the sequencer drives them
+.param tick=125n t0=11.45n lsb={2*vref/1024}
 
 * Inputs at common mode VCM + 0.1 V: +-(vref/4 + 2 LSB), then half of it for the recirculating cycle
 .param xa={vref/4+2*lsb} xb={-(vref/4+2*lsb)} xc={(vref/4+2*lsb)/2}

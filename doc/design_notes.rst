@@ -112,7 +112,18 @@ Simulation time of a frame
    takes 133 s of CPU on one thread: the convert deck cut to 10.9 µs (reset, 40 idle ticks
    and one conversion, which gave the right code), run once through signoff sim and once in
    plain ngspice for the counts of 13,447 accepted and 4,851 rejected time points. The
-   convert bench's 62 µs therefore takes about 13 minutes at ss_cold, over the plan's 6.
+   convert bench's 62 µs therefore takes about 13 minutes at ss_cold, over the 6 minutes
+   budgeted for it.
+
+Gain at the corners with the 110-transistor phase generator (open)
+   With the rebuilt phase generator the first-cycle gain error at the centre code became
+   0.041 % at tt, 0.036 % at ss_cold and 0.099 % at ff_hot (gain bench), where the
+   314-transistor version gave −0.038 %, −0.053 % and −0.035 %, so ff_hot now misses the
+   specification's 0.05 %. The residue is steady from 200 ns on, so this is a static error
+   of the sampled charge, not settling. Three causes were ruled out by runs at ff_hot: a
+   twice longer early lead of the top-plate switches gave the same 0.101 %, the comparator
+   input held on the OTA output gave 0.097 %, and moving the bench phases from 0.7 ns before
+   to 0.35 ns after the clock edges gave 0.099 %. The cause is still open.
 
 Gain at the centre code (open)
    At the untrimmed centre code the first-cycle gain reads G/2 − 1 = −0.038 % at tt and
