@@ -5,43 +5,9 @@ import math
 import os
 import sys
 
+from tables import MeasureError, column, read_columns
+
 BITS = 10
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no samples")
-    names = [name.lower() for name in lines[0]]
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} fields, header has {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: not a number in {' '.join(words)}")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
-
-
-def column(columns, name):
-    for key in (name, f"v({name})"):
-        if key in columns:
-            return columns[key]
-    raise MeasureError(f"no column {name}; found {', '.join(columns)}")
 
 
 def ideal_code(x, vref):
@@ -99,7 +65,7 @@ def main(argv=None):
         return 2
 
     try:
-        results = conversions(read_table(args.table), vdd)
+        results = conversions(read_columns(args.table, least=2), vdd)
         if len(results) != args.frames:
             raise MeasureError(f"{len(results)} conversions found, {args.frames} expected")
     except MeasureError as error:

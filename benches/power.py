@@ -1,36 +1,10 @@
 #!/usr/bin/env python3
 """Average power over the last whole conversion frame."""
 import argparse
-import math
 import os
 import sys
 
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds too few samples")
-    names = [name.lower() for name in lines[0]]
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: not a row of {len(names)} numbers")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+from tables import MeasureError, column, read_columns
 
 
 def frame_window(time, eoc, half):
@@ -67,12 +41,9 @@ def main(argv=None):
         return 2
 
     try:
-        columns = read_table(args.table)
-        for name in ["time", "eoc"]:
-            if name not in columns:
-                raise MeasureError(f"no column {name}")
-        time = columns["time"]
-        start, stop = frame_window(time, columns["eoc"], vdd / 2)
+        columns = read_columns(args.table, least=3)
+        time = column(columns, "time")
+        start, stop = frame_window(time, column(columns, "eoc"), vdd / 2)
         total = 0.0
         for source in args.sources.split(","):
             volts, amps = columns.get(f"v_{source}"), columns.get(f"i_{source}")

@@ -1,43 +1,18 @@
 #!/usr/bin/env python3
 """Interstage gain and settling figures from residue tables."""
 import argparse
-import math
-import os
 import sys
+
+from tables import MeasureError, column, read_columns
 
 BITS = 10
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_rows(path, wanted):
-    """Return the rows of a wrdata table as dicts of the wanted columns."""
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no rows")
-    names = [name.lower() for name in lines[0]]
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} fields, header has {len(names)}")
-        try:
-            values = dict(zip(names, map(float, words)))
-        except ValueError:
-            values = {}
-        if len(values) != len(names) or not all(map(math.isfinite, values.values())):
-            raise MeasureError(f"{path}:{number}: not a number in {' '.join(words)}")
-        rows.append({name: values[name] for name in wanted})
-    return rows
+    """Return the rows of a table as dicts of the wanted columns."""
+    columns = read_columns(path)
+    picked = {name: column(columns, name) for name in wanted}
+    return [dict(zip(wanted, values)) for values in zip(*picked.values())]
 
 
 def gain(rows):

@@ -1,13 +1,7 @@
 """Tests of the whole-circuit code error measurement."""
-import importlib.util
-import pathlib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("code_error", ROOT / "benches" / "code_error.py")
-code_error = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(code_error)
+import code_error
 
 VDD, VREF, TICK = 1.8, 0.8, 125e-9
 LSB = 2 * VREF / 1024

@@ -1,59 +1,23 @@
 """Tests of the comparator bench's threshold search."""
-import os
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+import deck_fixture
+from deck_fixture import CASES, ROOT
+
 LADDER = ROOT / "build" / "xschem" / "ladder.spice"
-LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # The ladder current crosses the 10 ohm reference sources, so the taps sit about 0.08 mV
 # inside vref/4 and the offsets read that much toward zero, on top of the bisection's step.
 OFFSET_TOLERANCE_MV = 0.25
 
 
-def kit_models():
-    """The tt section's parameters and continuous models, without its legacy devices."""
-    section = LIBRARY.read_text().split(".lib tt\n")[1].split(".endl tt")[0]
-    lines = [line for line in section.splitlines() if line.startswith((".param", ".include continuous/"))]
-    return [line.replace(".include ", f".include {LIBRARY.parent}/") for line in lines]
-
-
 def run_deck(tmp_path, top, bottom):
     """Run the bench deck with both comparators on fixtures; return status, figures and log."""
     assert LADDER.exists(), "run make netlists first, the deck needs the ladder cell"
-    cells = {"xtop": top, "xbottom": bottom}
-    lines = (ROOT / "benches" / "comparator.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-
-    # swap each comparator for the fixture
-    found = []
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] in cells and words[-1] == "comparator":
-            settings = " ".join(f"{k}={v:g}" for k, v in cells[words[0]].items())
-            lines[index] = " ".join(words[:-1] + ["comparator_fixture", settings])
-            found.append(words[0])
-    assert sorted(found) == sorted(cells), f"instances found in the comparator deck: {found}"
-
-    # Load the tt section's continuous models alone, because the full library adds about 6 s a run.
-    includes = kit_models() + [f".include {LADDER}", f".include {CASES}/comparator_fixture.sp"]
-    (tmp_path / "run.sp").write_text("\n".join(lines[:1] + includes + lines[1:]) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    swaps = {name: ("comparator", "comparator_fixture " + " ".join(f"{k}={v:g}" for k, v in cell.items()))
+             for name, cell in (("xtop", top), ("xbottom", bottom))}
     print(f"comparator: running the deck on top {top} bottom {bottom}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-
-    # read the printed figures
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (.*)$", result.stdout, re.MULTILINE):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            figures[name] = None
-    return result.returncode, figures, result.stdout + result.stderr
+    return deck_fixture.run_deck(tmp_path, "comparator", swaps, [f".include {LADDER}", f".include {CASES}/comparator_fixture.sp"])
 
 
 SEVEN_UP = dict(offset=7e-3, cm_rise=0.01, cm_fall=0.02, delay=0.6e-9)

@@ -1,13 +1,7 @@
 """Tests of the power measurement."""
-import importlib.util
-import pathlib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("power", ROOT / "benches" / "power.py")
-power = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(power)
+import power
 
 VDD = 1.8
 

@@ -1,13 +1,7 @@
 """Tests of the gain and settling measurements."""
-import importlib.util
-import pathlib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("residue", ROOT / "benches" / "residue.py")
-residue = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(residue)
+import residue
 
 LSB = 1.6 / 1024
 

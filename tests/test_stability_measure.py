@@ -1,15 +1,9 @@
 """Tests of the stability bench's loop measurement."""
-import os
-import pathlib
-import re
-import subprocess
-
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+import deck_fixture
+from deck_fixture import CASES
 
 # Feedback network of the bench at typical: Cf = Cs and the load of cap_mim_m3_1 (2 fF/um2 on
 # sides grown by 0.15 um), and the 1000 x 0.35 res_high_po tie with its end capacitance.
@@ -23,46 +17,16 @@ OTA = dict(gain=1e4, pole1=5e3, pole2=50e6, sense=1, cm_gain=10, cm_pole=100e3, 
 CMFB = dict(gain=10, pole=20e6, level=0.93, rout=10e3)
 
 
-def kit_models():
-    """The tt section's parameters and continuous models, without its legacy devices."""
-    section = LIBRARY.read_text().split(".lib tt\n")[1].split(".endl tt")[0]
-    lines = [line for line in section.splitlines() if line.startswith((".param", ".include continuous/"))]
-    return [line.replace(".include ", f".include {LIBRARY.parent}/") for line in lines]
-
-
 def run_deck(tmp_path, ota=None, cmfb=None):
     """Run the bench deck with its bias, OTA and CMFB instances on fixtures; return status, figures, log."""
-    cells = {
+    swaps = {
         "xb": ("bias", "stability_bias"),
         "x1": ("ota", "stability_ota " + " ".join(f"{k}={v:g}" for k, v in {**OTA, **(ota or {})}.items())),
         "x2": ("cmfb", "stability_cmfb " + " ".join(f"{k}={v:g}" for k, v in {**CMFB, **(cmfb or {})}.items())),
     }
-    lines = (ROOT / "benches" / "stability.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-
-    # swap each device under test for its fixture
-    found = []
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] in cells and words[-1] == cells[words[0]][0]:
-            lines[index] = " ".join(words[:-1] + [cells[words[0]][1]])
-            found.append(words[0])
-    assert sorted(found) == sorted(cells), f"instances found in the stability deck: {found}"
-
-    # Load the tt section's continuous models alone, because the full library adds about 6 s a run.
     fixtures = [f".include {CASES}/stability_{name}.sp" for name in ("ota", "cmfb", "bias")]
-    (tmp_path / "run.sp").write_text("\n".join(lines[:1] + kit_models() + fixtures + lines[1:]) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     print(f"stability: running the deck on ota {ota or {}} cmfb {cmfb or {}}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-
-    # read the printed figures
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (.*)$", result.stdout, re.MULTILINE):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            figures[name] = None
-    return result.returncode, figures, result.stdout + result.stderr
+    return deck_fixture.run_deck(tmp_path, "stability", swaps, fixtures)
 
 
 FREQUENCY = np.logspace(1, np.log10(20e9), 400001)

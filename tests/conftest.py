@@ -1,0 +1,5 @@
+"""Test set-up: the benches' measurement scripts import as modules."""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
