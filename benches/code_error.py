@@ -2,10 +2,9 @@
 """Code error of whole-circuit conversions."""
 import argparse
 import math
-import os
 import sys
 
-from tables import MeasureError, column, read_columns
+from tables import MeasureError, column, logic_supply, read_columns
 
 BITS = 10
 
@@ -59,12 +58,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="logic supply (default SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("code_error: no logic supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
-        return 2
-
-    try:
+        vdd = logic_supply(args.vdd)
         results = conversions(read_columns(args.table, least=2), vdd)
         if len(results) != args.frames:
             raise MeasureError(f"{len(results)} conversions found, {args.frames} expected")

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Average power over the last whole conversion frame."""
 import argparse
-import os
 import sys
 
-from tables import MeasureError, column, read_columns
+from tables import MeasureError, column, logic_supply, read_columns
 
 
 def frame_window(time, eoc, half):
@@ -35,12 +34,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="logic supply (default SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("power: no logic supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
-        return 2
-
-    try:
+        vdd = logic_supply(args.vdd)
         columns = read_columns(args.table, least=3)
         time = column(columns, "time")
         start, stop = frame_window(time, column(columns, "eoc"), vdd / 2)

@@ -39,3 +39,13 @@ def column(columns, name):
         if key in columns:
             return columns[key]
     raise MeasureError(f"no column {name}; found {', '.join(columns)}")
+
+
+def logic_supply(given):
+    """The logic supply: the value given, else the corner's SIGNOFF_VDD."""
+    if given is not None:
+        return given
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("no logic supply given (--vdd or SIGNOFF_VDD)")

@@ -118,3 +118,10 @@ def test_input_kick_at_the_edge_is_not_read(tmp_path, capsys):
     path.write_text("\n".join(rows) + "\n")
     status, out = run(capsys, path, 1)
     assert status == 0 and out.strip().endswith("error_lsb = 0")
+
+
+def test_missing_supply_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    path = write_table(tmp_path / "t.dat", [(centre(5), 5)])
+    status = code_error.main([str(path), "--frames", "1"])
+    assert status == 1 and "error_lsb" not in capsys.readouterr().out
