@@ -120,10 +120,28 @@ Gain at the corners with the 110-transistor phase generator (open)
    0.041 % at tt, 0.036 % at ss_cold and 0.099 % at ff_hot (gain bench), where the
    314-transistor version gave −0.038 %, −0.053 % and −0.035 %, so ff_hot now misses the
    specification's 0.05 %. The residue is steady from 200 ns on, so this is a static error
-   of the sampled charge, not settling. Three causes were ruled out by runs at ff_hot: a
-   twice longer early lead of the top-plate switches gave the same 0.101 %, the comparator
-   input held on the OTA output gave 0.097 %, and moving the bench phases from 0.7 ns before
-   to 0.35 ns after the clock edges gave 0.099 %. The cause is still open.
+   of the sampled charge, not settling. Runs at ff_hot ruled out the length of the early
+   lead (twice longer: 0.101 %), the comparator input select (held on the OTA output:
+   0.097 %) and the bench's phase alignment (moved from 0.7 ns before to 0.35 ns after the
+   clock edges: 0.099 %). Runs at ff_hot with single outputs taken from the old generator
+   found the cause in the two top-plate switches: with both from the old one the error was
+   −0.049 %, with only the Cs top-plate switch +0.19 % and with only the summing-node switch
+   −0.09 %. The gain therefore moves by about 1 % for each nanosecond between the instants
+   at which the Cs and Cf top plates are isolated.
+
+   Three fixes were tried, each at the three corners (tt, ss_cold, ff_hot):
+
+   1. The summing-node switch driven by a NOR of amp and samp, in the same gate delay as the
+      Cs top-plate switch: −0.047 %, −0.178 %, −0.073 %.
+   2. As 1, with Cs kept on the summing node through S1 and A1, so that both top plates are
+      one node when the early switches open: −0.041 %, −0.154 %, −0.057 %.
+   3. As 2, with the OTA and trim-bridge resets released in the same gate delay:
+      −0.043 %, −0.170 %, −0.064 %.
+
+   None meets 0.05 % at every corner, and the error at ss_cold after fix 2, where only one
+   top-plate node remains, is not explained. The committed generator is the first
+   110-transistor version, whose figures are the best of the four, and gain_error stays on
+   the pending list.
 
 Gain at the centre code (open)
    At the untrimmed centre code the first-cycle gain reads G/2 − 1 = −0.038 % at tt and
