@@ -20,6 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 
 convert: all
 	signoff sim signoff/adc.toml convert --corner tt
+	@cat build/signoff/adc.sim.convert/spec/convert/tt/post.log
 
 test: all rtl-check
 	/usr/bin/python3 -m pytest -q tests

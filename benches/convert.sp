@@ -5,7 +5,7 @@ Whole-circuit conversion of six DC inputs
 .include $ROOT/spice/adc_top.spice
 .include $ROOT/benches/macro_sources.spice
 
-* Code-centre inputs: x = (code + 3/4) LSB - vref, some at input common mode VCM +- 0.1 V
+* Apply inputs at code centres, x = (code + 3/4) LSB - vref, some at common mode VCM +- 0.1 V
 .param lsb={2*vref/1024}
 .param x0={(5+0.75)*lsb-vref}    cm0=0.8
 .param x1={(255+0.75)*lsb-vref}  cm1=0.9
@@ -34,7 +34,7 @@ rvinn vinn_drive vinn 100
 xadc vinp vinn vrefp vrefn vcm ibias clk rst_n test trim0 trim1 trim2 trim3 trim4 trim5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 eoc vdd vss adc_top
 
-* Output loads of a few gate inputs
+* Load the outputs with a few gates
 cload0 dout0 0 10f
 cload1 dout1 0 10f
 cload2 dout2 0 10f

@@ -6,7 +6,7 @@ First-cycle interstage gain with the committed trim code
 .include $ROOT/spice/adc_analog.spice
 .include $ROOT/benches/macro_sources.spice
 
-* Inputs of +-0.175 V, each sampled in S1 and amplified in one 250 ns A1
+* Sample +-0.175 V in S1, each amplified in one 250 ns A1
 .param tick=125n edge=0.45n
 .param a1={11n+24*tick} a2={11n+48*tick}
 vinp_source vinp_drive 0 pwl(0 0.8875 {a1+4*tick} 0.8875 {a1+4*tick+50n} 0.7125)
@@ -14,7 +14,7 @@ vinn_source vinn_drive 0 pwl(0 0.7125 {a1+4*tick} 0.7125 {a1+4*tick+50n} 0.8875)
 rvinp vinp_drive vinp 100
 rvinn vinn_drive vinn 100
 
-* Phases as the sequencer drives them, 0.35 ns after the clock crosses mid-rise
+* Drive the phases 0.35 ns after the clock crosses mid-rise, as the sequencer does
 vamp amp_drive 0 pwl(0 0 {a1+edge} 0 {a1+edge+0.2n} {vdd} {a1+2*tick+edge} {vdd} {a1+2*tick+edge+0.2n} 0
 + {a2+edge} 0 {a2+edge+0.2n} {vdd} {a2+2*tick+edge} {vdd} {a2+2*tick+edge+0.2n} 0)
 vs1 s1_drive 0 pwl(0 {vdd} {a1+edge} {vdd} {a1+edge+0.2n} 0 {a1+2*tick+edge} 0 {a1+2*tick+edge+0.2n} {vdd}
@@ -26,7 +26,7 @@ vtrk trk_drive 0 {vdd}
 rtrk trk_drive trk 50
 vstrobe strobe 0 0
 
-* Digit held at 1 through the decision inputs
+* Hold the digit at 1 through the decision inputs
 vdtop dtop 0 0
 vdbot dbot_drive 0 {vdd}
 rdbot dbot_drive dbot 50

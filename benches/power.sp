@@ -5,7 +5,7 @@ Power at 100 kS/s over a whole conversion frame
 .include $ROOT/spice/adc_top.spice
 .include $ROOT/benches/macro_sources.spice
 
-* Input near full scale, where the DAC draws most from the references
+* Convert near full scale, where the DAC draws most from the references
 .param lsb={2*vref/1024}
 .param x={(1000+0.75)*lsb-vref}
 vinp_source vinp_drive 0 {0.8+x/2}

@@ -18,7 +18,7 @@ vinn_source vinn_drive 0 pwl(0 {0.9-xa/2} {t0+66*tick} {0.9-xa/2} {t0+66*tick+50
 rvinp vinp_drive vinp 100
 rvinn vinn_drive vinn 100
 
-* Phases: A1 held 5 us with digit 2, A1 held 5 us with digit 0, then A1 with digit 1, S2 held 5 us and A2 held 5 us with digit 2
+* Hold A1 5 us with digit 2, A1 5 us with digit 0, then A1 with digit 1, S2 5 us and A2 5 us with digit 2
 vamp amp_drive 0 pwl(0 0 {t0+24*tick} 0 {t0+24*tick+0.2n} {vdd} {t0+64*tick} {vdd}
 + {t0+64*tick+0.2n} 0 {t0+88*tick} 0 {t0+88*tick+0.2n} {vdd} {t0+128*tick} {vdd}
 + {t0+128*tick+0.2n} 0 {t0+152*tick} 0 {t0+152*tick+0.2n} {vdd} {t0+154*tick} {vdd}
@@ -37,7 +37,7 @@ vtrk trk_drive 0 {vdd}
 rtrk trk_drive trk 50
 vstrobe strobe 0 0
 
-* Digits forced through the decision inputs
+* Force the digits through the decision inputs
 vdtop dtop_drive 0 pwl(0 {vdd} {t0+66*tick} {vdd} {t0+66*tick+0.2n} 0 {t0+160*tick} 0
 + {t0+160*tick+0.2n} {vdd})
 vdbot dbot_drive 0 pwl(0 {vdd} {t0+66*tick} {vdd} {t0+66*tick+0.2n} 0 {t0+130*tick} 0

@@ -5,7 +5,7 @@ First conversion after the supply ramps up from 0 V
 .include $ROOT/spice/adc_top.spice
 .include $ROOT/benches/macro_sources.spice
 
-* Input at the centre of code 700, held from power-up
+* Hold the input at the centre of code 700 from power-up
 .param lsb={2*vref/1024}
 .param x={(700+0.75)*lsb-vref}
 vinp_source vinp_drive 0 pwl(0 0 {supply_ramp} {0.8+x/2})
@@ -16,7 +16,7 @@ rvinn vinn_drive vinn 100
 xadc vinp vinn vrefp vrefn vcm ibias clk rst_n test trim0 trim1 trim2 trim3 trim4 trim5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 eoc vdd vss adc_top
 
-* Output loads of a few gate inputs
+* Load the outputs with a few gates
 cload0 dout0 0 10f
 cload1 dout1 0 10f
 cload2 dout2 0 10f
