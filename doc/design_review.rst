@@ -28,7 +28,10 @@ test or run in this project that covers the fix, or says that it is still pendin
        transient and the latches start metastable.
      - blocks the whole circuit
      - The cap array has rst and vcmi ports, and the bridge nodes are reset with vg in S1.
-     - caparray (bridge reset switches); the operating point of every bench log.
+     - caparray (bridge reset switches). The logs of the sign-off run of 2026-12-20 were read:
+       every operating point converged, some through dynamic gmin stepping, and none fell back
+       to a transient. The comparators' SR latches still sit near mid-rail in the operating
+       point (0.85 V at tt in the convert bench) until their first strobe in the first S1.
    * - R3
      - An input common mode of VCM + 0.1 V moves vg by 0.1 V in A1 and leaves 0.06 V on the
        input pair's tail at ss_cold.
