@@ -27,10 +27,10 @@ def conversions(columns, vdd):
     pulses, start = [], None
     for index in range(1, len(time)):
         if eoc[index - 1] < half <= eoc[index]:
-            start = time[index]
+            start = index
         elif start is not None and eoc[index - 1] >= half > eoc[index]:
-            middle = (start + time[index]) / 2
-            pulses.append(min(range(len(time)), key=lambda i: abs(time[i] - middle)))
+            middle = (time[start] + time[index]) / 2
+            pulses.append(min(range(start, index + 1), key=lambda i: abs(time[i] - middle)))
             start = None
 
     # Read the code and the applied input at the middle of each pulse
