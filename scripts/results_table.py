@@ -3,6 +3,8 @@
 import argparse
 import csv
 import datetime
+import json
+import os
 import pathlib
 import re
 import sys
@@ -78,7 +80,11 @@ def main(argv=None):
         figures = [f"{name} = {float(value):.4g}" for text in texts for name, value in FIGURE.findall(text)]
         bench, corner = run.split("/")
         lines.append(f"| {bench} | {corner.replace('_sample_1', ', sample 1')} | {', '.join(figures)} |")
-    lines += ["", END]
+
+    # Give the run's time from its own report
+    report = json.loads((folder.parent / "report.json").read_text())
+    seconds = sum(check.get("seconds") or 0 for check in report["checks"].values())
+    lines += ["", f"Its checks took {seconds / 60:.1f} minutes on a machine of {os.cpu_count()} cores.", "", END]
 
     readme = ROOT / "README.md"
     text = readme.read_text()

@@ -65,6 +65,8 @@ Every figure that the bench runs of the same sign-off run printed (comparator: i
 | convert | tt | error_lsb = 0 |
 | startup | tt | error_lsb = 0 |
 
+Its checks took 12.4 minutes on a machine of 8 cores.
+
 <!-- end of results -->
 
 ## Operation
@@ -97,7 +99,7 @@ Every bench is a plain ngspice deck in benches/, run by signoff at the corners t
 | power | the whole circuit over a full frame with an input near full scale | total_mw |
 | phases | the sequencer driving the phase generator and switches for one frame; no row names it, so only `signoff sim signoff/adc.toml phases` runs it | non-overlaps, delays, switch resistance |
 
-A whole `signoff run signoff/adc.toml` took 12 minutes 24 seconds on 8 cores and 59 minutes of CPU (the run of 2026-12-20 whose figures are above), so about half an hour is expected on 2 cores. The convert bench is the longest single run, about 11 minutes at tt.
+The results section gives the time of a whole `signoff run signoff/adc.toml`. The benches run in parallel, and the convert bench at each corner is the longest single run, so a machine with fewer cores takes longer in proportion.
 
 ## Pins
 
