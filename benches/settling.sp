@@ -61,36 +61,19 @@ let residue = v(xana.outp) - v(xana.outn)
 meas tran vr find reference at=1u
 echo "short long vref" > settling.dat
 
-* First cycle, digit 2
-let at_short = t0 + 26*tick - 1n
-let at_long = t0 + 64*tick - 1n
-meas tran r_short find residue at=$&at_short
-meas tran r_long find residue at=$&at_long
-echo "$&r_short $&r_long $&vr" >> settling.dat
-unlet r_short r_long
-
-* First cycle, digit 0
-let at_short = t0 + 90*tick - 1n
-let at_long = t0 + 128*tick - 1n
-meas tran r_short find residue at=$&at_short
-meas tran r_long find residue at=$&at_long
-echo "$&r_short $&r_long $&vr" >> settling.dat
-unlet r_short r_long
-
-* Recirculating step of 3/4 vref
-let at_short = t0 + 196*tick - 1n
-let at_long = t0 + 234*tick - 1n
-meas tran r_short find residue at=$&at_short
-meas tran r_long find residue at=$&at_long
-echo "$&r_short $&r_long $&vr" >> settling.dat
-unlet r_short r_long
-
-* Cs resampling the held residue
-let at_short = t0 + 156*tick - 1n
-let at_long = t0 + 194*tick - 1n
-meas tran r_short find residue at=$&at_short
-meas tran r_long find residue at=$&at_long
-echo "$&r_short $&r_long $&vr" >> settling.dat
-unlet r_short r_long
+* Cases: first cycle with digit 2, first cycle with digit 0, the 3/4 vref recirculating step,
+* Cs resampling the held residue; each reads the tick 250 ns into its phase and its last tick
+compose short_ticks values 26 90 196 156
+compose long_ticks values 64 128 234 194
+let case = 0
+while case < length(short_ticks)
+  let at_short = t0 + short_ticks[case]*tick - 1n
+  let at_long = t0 + long_ticks[case]*tick - 1n
+  meas tran r_short find residue at=$&at_short
+  meas tran r_long find residue at=$&at_long
+  echo "$&r_short $&r_long $&vr" >> settling.dat
+  unlet r_short r_long
+  let case = case + 1
+end
 .endc
 .end
