@@ -1,5 +1,4 @@
 Comparator thresholds, offset and decision time
-.param vdd=1.8 vref=0.8
 .param vcm=0.8 tick=125n strobe_delay=10n rsource=500 rclock=100 rreference=10
 
 * apply supplies and references
@@ -50,7 +49,7 @@ xload4 qbottomb vdd 0 gate_load
 
 .control
 option noinit
-save v(qtop) v(qbottom) v(clk)
+save v(qtop) v(qbottom) v(clk) v(vdd)
 
 * list the searches: comparator, common-mode shift, span, strobes
 compose upper values 1 0 1 0 1 0
@@ -116,6 +115,7 @@ repeat 2
   alter vdiff dc = thresholds[index] + 0.005
   tran 0.1n 258n 0 2n
   meas tran clock_edge when v(clk)=$&half rise=1
+  meas tran supply_v find v(vdd) at=250n
   if index = 0
     meas tran output_edge when v(qtop)=$&half rise=1
     let held = v(qtop)[length(v(qtop))-1]

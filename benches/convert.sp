@@ -1,5 +1,4 @@
 Whole-circuit conversion of six DC inputs
-.param vdd=1.8 vref=0.8
 .param supply_start={vdd} supply_ramp=1n reset_release=0.5u
 
 .include $ROOT/spice/adc_top.spice
@@ -35,6 +34,7 @@ rvinn vinn_drive vinn 100
 
 .control
 tran 10n 62u
+meas tran supply_v find v(vdd) at=60u
 set wr_vecnames
 set wr_singlescale
 wrdata convert.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

@@ -1,5 +1,4 @@
 First-cycle interstage gain with the committed trim code
-.param vdd=1.8 vref=0.8
 .param supply_start={vdd} supply_ramp=1n reset_release=0.5u
 
 .include $ROOT/spice/mdac_core.spice
@@ -34,7 +33,7 @@ rdbot dbot_drive dbot 50
 xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop qbot
 + trim0 trim1 trim2 trim3 trim4 trim5 vdd vss adc_analog
 
-.save v(vinp) v(vinn) v(xana.outp) v(xana.outn)
+.save v(vinp) v(vinn) v(xana.outp) v(xana.outn) v(vdd)
 
 * Read the input at the sampling edge and the residue at the end of A1
 .tran 5n {a2+2*tick+20n}
@@ -50,6 +49,7 @@ meas tran xp find input at=$&a1
 meas tran rp find residue at=$&end1
 meas tran xn find input at=$&a2
 meas tran rn find residue at=$&end2
+meas tran supply_v find v(vdd) at=$&end2
 echo "xp xn rp rn" > gain.dat
 echo "$&xp $&xn $&rp $&rn" >> gain.dat
 .endc

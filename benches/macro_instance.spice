@@ -17,4 +17,4 @@ cload9 dout9 0 10f
 cloadeoc eoc 0 10f
 
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
-+ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd)

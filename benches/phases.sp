@@ -1,5 +1,4 @@
 Phase generator and switches over one frame
-.param vdd=1.8 vref=0.8
 
 .include $ROOT/spice/sequencer.spice
 
@@ -144,6 +143,7 @@ save v(vdd) v(clk) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) 
 tran 5n 10u
 echo "progress: frame simulated"
 rusage trantime tranpoints traniter
+meas tran supply_v find v(vdd) at=9u
 
 * Treat a switch as closed while either of its gates is past mid-supply
 let supply = vecmax(v(vdd))

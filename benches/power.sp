@@ -1,5 +1,4 @@
 Power at 100 kS/s over a whole conversion frame
-.param vdd=1.8 vref=0.8
 .param supply_start={vdd} supply_ramp=1n reset_release=0.5u
 
 .include $ROOT/spice/adc_top.spice
@@ -16,11 +15,12 @@ rvinn vinn_drive vinn 100
 xadc vinp vinn vrefp vrefn vcm ibias clk rst_n test trim0 trim1 trim2 trim3 trim4 trim5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 eoc vdd vss adc_top
 
-.save v(eoc) v(supply) v(vrefp_drive) v(vrefn_drive) v(vcm_drive)
+.save v(eoc) v(supply) v(vdd) v(vrefp_drive) v(vrefn_drive) v(vcm_drive)
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
 
 .control
 tran 10n 20.6u
+meas tran supply_v find v(vdd) at=20u
 let eoc = v(eoc)
 let v_supply = v(supply)
 let i_supply = i(vsupply)

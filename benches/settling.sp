@@ -1,5 +1,4 @@
 Residue settling at the end of 250 ns phases
-.param vdd=1.8 vref=0.8
 .param supply_start={vdd} supply_ramp=1n reset_release=0.5u
 
 .include $ROOT/spice/mdac_core.spice
@@ -48,7 +47,7 @@ rdbot dbot_drive dbot 50
 xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop qbot
 + trim0 trim1 trim2 trim3 trim4 trim5 vdd vss adc_analog
 
-.save v(xana.outp) v(xana.outn) v(vrefp) v(vrefn)
+.save v(xana.outp) v(xana.outn) v(vrefp) v(vrefn) v(vdd)
 
 .tran 2n {t0+234*tick+20n}
 .csparam tick={tick} t0={t0}
@@ -59,6 +58,7 @@ run
 let reference = v(vrefp) - v(vrefn)
 let residue = v(xana.outp) - v(xana.outn)
 meas tran vr find reference at=1u
+meas tran supply_v find v(vdd) at=1u
 echo "short long vref" > settling.dat
 
 * Cases: first cycle with digit 2, first cycle with digit 0, the 3/4 vref recirculating step,

@@ -1,5 +1,4 @@
 OTA and CMFB loop stability
-.param vdd=1.8 vref=0.8
 .param vcm=0.8
 
 * bias, OTA, CMFB, Cf and load
@@ -113,6 +112,8 @@ end
 set cm_worst_mv = "$&cm_worst"
 echo "stability: output common mode within $cm_worst_mv mV of vcm"
 let supply = 1e6 * i(vota_a)
+let supply_v = v(vdd)
+echo "supply_v = $&supply_v"
 set supply_ua = "$&supply"
 
 * stop when the search has not converged

@@ -1,5 +1,4 @@
 First conversion after the supply ramps up from 0 V
-.param vdd=1.8 vref=0.8
 .param supply_start=0 supply_ramp=2u reset_release=3u
 
 .include $ROOT/spice/adc_top.spice
@@ -18,6 +17,7 @@ rvinn vinn_drive vinn 100
 * Start every node at 0 V
 .control
 tran 10n 23.5u uic
+meas tran supply_v find v(vdd) at=23u
 set wr_vecnames
 set wr_singlescale
 wrdata startup.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

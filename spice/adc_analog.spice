@@ -9,7 +9,7 @@ xladder vrefp vrefn t38 t58 vss ladder
 
 * MDAC core
 xcore vgp vgn csap csan csbp csbn cfbp cfbn outp outn
-+ trim0 trim1 trim2 trim3 trim4 trim5 rst rstb c1 c1b c2 c2b
++ trim0 trim1 trim2 trim3 trim4 trim5 rst rstb rst rstb c1 c1b c2 c2b
 + vcm vcmi vbn vbp vbnc vbpc vbo vdd vss mdac_core
 
 * Sampling and MDAC switches

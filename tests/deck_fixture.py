@@ -31,7 +31,7 @@ def run_deck(tmp_path, bench, swaps, includes):
     assert sorted(found) == sorted(swaps), f"instances found in the {bench} deck: {found}"
 
     # Load the tt section's continuous models alone, because the full library adds about 6 s a run.
-    (tmp_path / "run.sp").write_text("\n".join(lines[:1] + kit_models() + includes + lines[1:]) + "\n")
+    (tmp_path / "run.sp").write_text("\n".join(lines[:1] + kit_models() + [".param vdd=1.8 vref=0.8"] + includes + lines[1:]) + "\n")
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
 
