@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check convert test clean
+.PHONY: all netlists rtl rtl-check convert test trim-search clean
 
 all: netlists rtl
 
@@ -21,6 +21,10 @@ build/xschem/%.spice: xschem/%.sch
 convert: all
 	signoff sim signoff/adc.toml convert --corner tt
 	@cat build/signoff/adc.sim.convert/spec/convert/tt/post.log
+
+trim-search: all
+	signoff sim signoff/adc.toml trim_search --corner tt --out build/runs/trim_search
+	python3 scripts/trim_search.py --record build/runs/trim_search/spec/trim_search/tt/command.log
 
 test: all rtl-check
 	/usr/bin/python3 -m pytest -q tests

@@ -15,15 +15,25 @@ def read_rows(path, wanted):
     return [dict(zip(wanted, values)) for values in zip(*picked.values())]
 
 
-def gain(rows):
-    """First-cycle gain from two inputs with the digit held at 1."""
+def ratio(rows, output, source):
+    """Gain from the differences of two columns of a one-row table."""
     if len(rows) != 1:
         raise MeasureError(f"{len(rows)} rows, one expected")
     row = rows[0]
-    if row["xp"] == row["xn"]:
-        raise MeasureError("both inputs are equal")
-    value = (row["rp"] - row["rn"]) / (row["xp"] - row["xn"])
+    if row[source + "p"] == row[source + "n"]:
+        raise MeasureError(f"both {source} values are equal")
+    value = (row[output + "p"] - row[output + "n"]) / (row[source + "p"] - row[source + "n"])
     return value, abs(value / 2 - 1) * 100
+
+
+def gain(rows):
+    """First-cycle gain from two inputs with the digit held at 1."""
+    return ratio(rows, "r", "x")
+
+
+def recirculating_gain(rows):
+    """Gain from the held first residue to the second, digit held at 1."""
+    return ratio(rows, "q", "r")
 
 
 def settling(rows):
@@ -44,7 +54,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.figure == "gain":
-            value, error = gain(read_rows(args.table, ["xp", "xn", "rp", "rn"]))
+            rows = read_rows(args.table, ["xp", "xn", "rp", "rn", "qp", "qn"])
+            recirculating, recirculating_error = recirculating_gain(rows)
+            value, error = gain(rows)
+            print(f"recirculating_gain = {recirculating:.6f}")
+            print(f"recirculating_error_pct = {recirculating_error:.5f}")
             print(f"gain = {value:.6f}")
             print(f"error_pct = {error:.5f}")
         else:

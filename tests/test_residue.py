@@ -17,27 +17,48 @@ def run(capsys, *argv):
 
 
 def test_exact_gain_of_two(tmp_path, capsys):
-    path = table(tmp_path / "g.dat", ["a", "xp", "xn", "rp", "rn"], [[1, 0.175, -0.175, 0.35, -0.35]])
+    path = table(tmp_path / "g.dat", ["a", "xp", "xn", "rp", "rn", "qp", "qn"], [[1, 0.175, -0.175, 0.35, -0.35, 0.7, -0.7]])
     status, out = run(capsys, "gain", path)
     assert status == 0 and "gain = 2.000000" in out and out.strip().endswith("error_pct = 0.00000")
 
 
 def test_gain_error_known_value(tmp_path, capsys):
-    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn"], [[0.175, -0.175, 0.35 * 1.001, -0.35 * 1.001]])
+    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn", "qp", "qn"], [[0.175, -0.175, 0.35 * 1.001, -0.35 * 1.001, 0.7, -0.7]])
     status, out = run(capsys, "gain", path)
     assert status == 0 and out.strip().endswith("error_pct = 0.10000")
 
 
 def test_gain_of_one_reads_fifty_percent(tmp_path, capsys):
-    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn"], [[0.175, -0.175, 0.175, -0.175]])
+    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn", "qp", "qn"], [[0.175, -0.175, 0.175, -0.175, 0.35, -0.35]])
     status, out = run(capsys, "gain", path)
     assert out.strip().endswith("error_pct = 50.00000")
 
 
 def test_inverted_gain_is_caught(tmp_path, capsys):
-    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn"], [[0.175, -0.175, -0.35, 0.35]])
+    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn", "qp", "qn"], [[0.175, -0.175, -0.35, 0.35, 0.7, -0.7]])
     status, out = run(capsys, "gain", path)
     assert "gain = -2.000000" in out and out.strip().endswith("error_pct = 200.00000")
+
+
+def test_recirculating_gain_known_value(tmp_path, capsys):
+    rows = [[0.175, -0.175, 0.35, -0.35, 0.7 * 0.999, -0.7 * 0.999]]
+    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn", "qp", "qn"], rows)
+    status, out = run(capsys, "gain", path)
+    assert status == 0 and "recirculating_gain = 1.998000" in out and "recirculating_error_pct = 0.10000" in out
+    assert out.strip().endswith("error_pct = 0.00000")
+
+
+def test_recirculating_gain_takes_the_held_residue_as_input(tmp_path, capsys):
+    rows = [[0.175, -0.175, 0.35 * 1.002, -0.35 * 1.002, 0.7 * 1.002, -0.7 * 1.002]]
+    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn", "qp", "qn"], rows)
+    status, out = run(capsys, "gain", path)
+    assert status == 0 and "recirculating_error_pct = 0.00000" in out and out.strip().endswith("error_pct = 0.20000")
+
+
+def test_missing_recirculated_residue_fails(tmp_path, capsys):
+    path = table(tmp_path / "g.dat", ["xp", "xn", "rp", "rn"], [[0.175, -0.175, 0.35, -0.35]])
+    status, out = run(capsys, "gain", path)
+    assert status == 1 and "error_pct" not in out
 
 
 def test_settling_known_value(tmp_path, capsys):

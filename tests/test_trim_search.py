@@ -1,0 +1,88 @@
+"""Tests of the trim code search."""
+import sys
+import pathlib
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+
+import trim_search  # noqa: E402
+from tables import MeasureError  # noqa: E402
+
+STEP = 0.0005
+
+
+def linear(centre, slope=STEP):
+    """Gain that crosses 2 at code CENTRE, rising with the code when SLOPE is positive."""
+    return lambda code: 2 + slope * (code - centre)
+
+
+@pytest.mark.parametrize("centre, expected", [(32, 32), (37.3, 37), (37.7, 38), (0.2, 0), (62.6, 63)])
+def test_search_finds_the_nearest_code(centre, expected):
+    code, value = trim_search.search(linear(centre))
+    assert code == expected
+    assert value == pytest.approx(2 + STEP * (expected - centre))
+
+
+def test_search_takes_seven_runs_at_most():
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return linear(21.4)(code)
+
+    assert trim_search.search(measure)[0] == 21
+    assert len(calls) <= 7 and len(set(calls)) == len(calls)
+
+
+def test_gain_above_two_everywhere_fails():
+    with pytest.raises(MeasureError):
+        trim_search.search(linear(-3))
+
+
+def test_gain_below_two_everywhere_fails():
+    with pytest.raises(MeasureError):
+        trim_search.search(linear(70))
+
+
+def test_falling_gain_is_refused():
+    # A trim that lowers the gain as the code rises would be a swapped array, so no code is found.
+    with pytest.raises(MeasureError):
+        trim_search.search(linear(30, slope=-STEP))
+
+
+def test_expand_replaces_the_code_and_drops_supplied_cells(tmp_path):
+    code_file = tmp_path / "trim_code.spice"
+    code_file.write_text("* code\n.param trim_code = 32\n.subckt trim_pins a b\n.ends trim_pins\n")
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt mdac_core a b\n.ends mdac_core\n")
+    deck = f"title\n.include {core}\n.include {code_file}\n.end\n"
+    original = trim_search.CODE_FILE
+    trim_search.CODE_FILE = code_file
+    try:
+        text = trim_search.expand(deck, {"mdac_core"}, 45)
+    finally:
+        trim_search.CODE_FILE = original
+    assert ".param trim_code = 45" in text and "trim_code = 32" not in text
+    assert "mdac_core" not in text and ".subckt trim_pins" in text
+
+
+def test_record_writes_the_printed_code(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("trim_search: code 32 gain 2.000100\ntrim_code = 29\ntrim_gain = 2.000010\n")
+    code_file = tmp_path / "trim_code.spice"
+    code_file.write_text("* Set the production trim, 100000 is the untrimmed centre\n.param trim_code = 32\n")
+    trim_search.record(log, code_file)
+    text = code_file.read_text()
+    assert ".param trim_code = 29\n" in text and "make trim-search" in text
+
+
+@pytest.mark.parametrize("printed", ["", "trim_code = 29\ntrim_code = 30\n", "trim_code = x\n"])
+def test_record_refuses_a_garbled_log(tmp_path, printed):
+    log = tmp_path / "command.log"
+    log.write_text(printed)
+    code_file = tmp_path / "trim_code.spice"
+    code_file.write_text(".param trim_code = 32\n")
+    with pytest.raises(MeasureError):
+        trim_search.record(log, code_file)
+    assert code_file.read_text() == ".param trim_code = 32\n"
