@@ -19,7 +19,8 @@ def kit_models():
 def run_deck(tmp_path, bench, swaps, includes):
     """Run benches/BENCH.sp with each instance in swaps, {name: (cell, fixture text)}, replaced;
     return the exit status, the printed figures and the log."""
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+    lines = text.replace("\n+", " ").splitlines()
 
     # swap each device under test for its fixture
     found = []
