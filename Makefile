@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check convert test trim-search clean
+.PHONY: all netlists rtl rtl-check convert test trim-search mismatch crossings clean
 
 all: netlists rtl
 
@@ -25,6 +25,14 @@ convert: all
 trim-search: all
 	signoff sim signoff/adc.toml trim_search --corner tt --out build/runs/trim_search
 	python3 scripts/trim_search.py --record build/runs/trim_search/spec/trim_search/tt/command.log
+
+mismatch: all
+	signoff sim analysis/mismatch.toml gain --corner tt --samples 20 -j 4 --out build/runs/mismatch
+
+CROSSINGS := ss_rclow,ff_rchigh,ss_hot,ff_cold,tt_high
+
+crossings: all
+	signoff sim analysis/crossings.toml stability gain comparator phases startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/runs/crossings
 
 test: all rtl-check
 	/usr/bin/python3 -m pytest -q tests
