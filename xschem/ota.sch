@@ -229,20 +229,3 @@ C {devices/lab_pin.sym} 2180 1850 0 1 {name=l128 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 2220 1820 0 0 {name=l129 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2220 1850 0 0 {name=l130 sig_type=std_logic lab=vdd}
 T {small, reset only} 2260 1890 0 0 0.2 0.2 {}
-T {Wire-load estimates} 140 1990 0 0 0.4 0.4 {}
-C {devices/capa.sym} 200 2100 0 0 {name=C3 m=1 value=5f}
-C {devices/lab_pin.sym} 200 2070 0 0 {name=l131 sig_type=std_logic lab=o1p}
-C {devices/lab_pin.sym} 200 2130 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {wire-load estimate} 260 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 2100 0 0 {name=C4 m=1 value=5f}
-C {devices/lab_pin.sym} 700 2070 0 0 {name=l133 sig_type=std_logic lab=o1n}
-C {devices/lab_pin.sym} 700 2130 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {wire-load estimate} 760 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2100 0 0 {name=C5 m=1 value=20f}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l135 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1260 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 2100 0 0 {name=C6 m=1 value=20f}
-C {devices/lab_pin.sym} 1700 2070 0 0 {name=l137 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1700 2130 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1760 2140 0 0 0.2 0.2 {}
