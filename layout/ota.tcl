@@ -11,8 +11,8 @@ erase *
 # fingers from the bottom, gate bars above them. Nets of the small switches take the lowest tracks because their
 # strips can only reach down.
 set rows {
-    stage2   n 10 0.5 vss {vcm outp outn tail2}              {vbn o1p o1n rst}
-    load2    p 8  1   vdd {vcm outp outn}                    {cmc rstb}
+    stage2   n 10 0.5 vss {outp vcm outn tail2}              {vbn o1p o1n rst}
+    load2    p 8  1   vdd {outp vcm outn}                    {cmc rstb}
     cascodep p 8  1   {}  {o1p o1n foldp foldn}              {vbpc}
     sourcep  p 8  1   vdd {foldp pcm foldn}                  {vbp pcm}
     cascoden n 10 0.5 vss {o1p o1n ddap pcm vdd sinkp sinkn ddan} {vbo o1p o1n vbnc vbn rst}
