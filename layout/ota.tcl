@@ -154,7 +154,7 @@ set column(inn) 7.6
 set column(vss) 0.9
 set column(vdd) 2.0
 set x 10.0
-foreach net {vbn rst vcm outp outn o1p o1n sinkp sinkn pcm tail foldp foldn} {
+foreach net {vbn outp vcm outn rst o1p sinkp o1n sinkn pcm tail foldp foldn} {
     set column($net) $x
     set x [expr {$x + 1.0}]
 }
