@@ -6,6 +6,7 @@ snap internal
 load cmfb -silent
 select top cell
 erase *
+unset -nocomplain track reach column edge rowinfo level spans rails order
 
 set width 54.0
 set pitch 2.8
@@ -36,10 +37,10 @@ set gates {
 }
 
 # Draw each gate with its plate and clock wiring
-set column 0
+set slot 0
 foreach gate $gates {
     lassign $gate first second ngate pgate
-    set x [expr {1.8 + $pitch * $column}]
+    set x [expr {1.8 + $pitch * $slot}]
     lay::place $nmos $x $nmos_y
     lay::place $pmos $x $pmos_y
 
@@ -61,7 +62,7 @@ foreach gate $gates {
     lay::rect metal1 [expr {$x - 0.155}] [expr {$pmos_y - 0.45}] [expr {$x + 0.155}] [expr {$track($pgate) - 0.16}]
     lay::via1 $x $track($pgate)
     lappend reach($pgate) $x
-    incr column
+    incr slot
 }
 
 # Supply rails with their taps
