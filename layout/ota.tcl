@@ -123,14 +123,21 @@ set x [island load2 [expr {$x + 1.2}] $strips $gates]
 set x [island load2 [expr {$x + 1.2}] {outn vcm} {rstb} 1 0.35]
 set right [expr {max($right, $x)}]
 
-# PMOS cascodes
-set x [island cascodep 3.0 {o1p foldp o1p foldp o1p foldp} {vbpc vbpc vbpc vbpc vbpc}]
-set x [island cascodep [expr {$x + 1.2}] {foldn o1n foldn o1n foldn o1n} {vbpc vbpc vbpc vbpc vbpc}]
+# PMOS cascodes, ABBA in islands of four fingers
+set x 3.0
+foreach side {p n n p} {
+    set strips [list fold$side o1$side fold$side o1$side fold$side]
+    set x [expr {[island cascodep $x $strips {vbpc vbpc vbpc vbpc} 5] + 1.2}]
+}
 
-# Folding current sources with the first-stage CM loop devices and the pcm diode
-set x [island sourcep 3.0 {vdd foldp vdd foldp vdd foldp vdd foldp} {vbp vbp vbp vbp pcm pcm pcm}]
+# Folding current sources ABBA in pairs of fingers, the first-stage CM loop devices at the ends, then the pcm diode
+set strips {foldp vdd foldp vdd}
+foreach side {p n n p} {
+    lappend strips fold$side vdd
+}
+lappend strips foldn vdd foldn
+set x [island sourcep 3.0 $strips {pcm pcm pcm vbp vbp vbp vbp vbp vbp vbp vbp pcm pcm pcm}]
 set x [island sourcep [expr {$x + 1.2}] {vdd pcm vdd} {pcm pcm}]
-set x [island sourcep [expr {$x + 1.2}] {foldn vdd foldn vdd foldn vdd foldn vdd} {pcm pcm pcm vbp vbp vbp vbp}]
 
 # NMOS cascodes, level shifters of the CM loop, first-stage reset
 set x [island cascoden 3.0 {vss ddap} {vbn}]
