@@ -82,6 +82,15 @@ proc island {row x strips gates {width ""} {length ""}} {
     set index 0
     foreach net $gates {
         set gx [expr {$middle + ($index + 0.5 - $fingers / 2.0) * $pitch}]
+
+        # Tie a dummy gate to the strip on its outer side, which must carry the net of the strip on its inner side
+        if {$net eq "dummy"} {
+            set sx [expr {$index == 0 ? $gx - $pitch / 2.0 : $gx + $pitch / 2.0}]
+            lay::rect metal1 [expr {$sx - 0.115}] [expr {$pad - 0.5}] [expr {$sx + 0.115}] [expr {$pad + 0.05}]
+            lay::rect metal1 $sx [expr {$pad - 0.155}] $gx [expr {$pad + 0.05}]
+            incr index
+            continue
+        }
         set y $level($row,$net/gate)
         lay::rect metal1 [expr {$gx - $half}] $pad [expr {$gx + $half}] [expr {$y + 0.16}]
         lay::via1 $gx $y
@@ -151,8 +160,10 @@ set x [island cascoden [expr {$x + 1.2}] {ddan vss} {vbn}]
 # Tail and sinks
 set x [island sink 3.0 {vss sinkp vss tail vss tail vss sinkn vss} {vbn vbn vbn vbn vbn vbn vbn vbn}]
 
-# Input pair, ABBA in pairs of fingers
-set x [island pair 3.0 {tail foldp tail foldn tail foldn tail foldp tail} {inp inp inn inn inn inn inp inp}]
+# Input pair, ABBA in pairs of fingers between two dummies
+set strips {tail tail foldp tail foldn tail foldn tail foldp tail tail}
+set gates {dummy inp inp inn inn inn inn inp inp dummy}
+set x [island pair [expr {3.0 - 0.79}] $strips $gates]
 
 set width [expr {$right + 1.0}]
 
