@@ -197,7 +197,7 @@ set cap_y(p) [expr {0.5 + $size / 2.0 + 0.2}]
 set cap_y(n) [expr {$cap_y(p) + $size + 2.4}]
 set tab_x [expr {$plate_left - 2.0}]
 set total [expr {$cap_x + $size / 2.0 + 1.5}]
-foreach side {p n} offset {1.5 4.0} jog {4.2 3.0} tabrow {stage2 load2} {
+foreach side {p n} offset {1.5 4.0} jog {4.2 3.0} {
     set res_x [expr {$width + $offset}]
     set low $level(cascodep,o1$side)
     set high [expr {$low + 6.0}]
@@ -206,11 +206,15 @@ foreach side {p n} offset {1.5 4.0} jog {4.2 3.0} tabrow {stage2 load2} {
     lappend reach(cascodep,o1$side) $res_x
 
     lay::place $capacitor $cap_x $cap_y($side)
-    set tab $level($tabrow,out$side)
-    lappend reach($tabrow,out$side) $tab_x
+
+    # Take each bottom plate from the load row's output track, which already runs closest to the capacitors
+    set tab $level(load2,out$side)
+    lappend reach(load2,out$side) $tab_x
     lay::via2 $tab_x $tab
-    set plate_y [expr {$cap_y($side) - $size / 2.0 + 1.0}]
-    lay::wire metal3 0.5 $tab_x $tab $tab_x $plate_y
+    set plate_y [expr {max($tab, $cap_y($side) - $size / 2.0 + 1.0)}]
+    if {$plate_y > $tab} {
+        lay::wire metal3 0.5 $tab_x $tab $tab_x $plate_y
+    }
     lay::wire metal3 0.5 $tab_x $plate_y [expr {$plate_left + 0.5}] $plate_y
 
     set z_x [expr {$plate_left - $jog}]
