@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check convert test clean
+.PHONY: all netlists rtl rtl-check convert test clean layout-png
 
 all: netlists rtl
 
@@ -39,6 +39,10 @@ rtl-check: build/sequencer_tb.vvp
 build/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s sequencer_tb -o $@ $(RTL) tests/rtl/sequencer_tb.sv
+
+# Render the drawn core for the documentation
+layout-png:
+	$(or $(PYTHON_EXE),python3) scripts/render_layout.py build/layout/mdac_core.gds doc/mdac_core_layout.png
 
 clean:
 	rm -rf build
