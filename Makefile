@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check convert test clean layout-png
+.PHONY: all netlists rtl rtl-check convert test clean layout couplings layout-png
 
 all: netlists rtl
 
@@ -39,6 +39,22 @@ rtl-check: build/sequencer_tb.vvp
 build/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s sequencer_tb -o $@ $(RTL) tests/rtl/sequencer_tb.sv
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := caparray ota cmfb mdac_core
+
+# Magic prints a script error and still exits 0, so every GDS is removed first and checked after
+layout:
+	@mkdir -p build/layout
+	rm -f $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@for cell in $(LAYOUT_CELLS); do \
+		test -s build/layout/$$cell.gds || { grep -i error build/layout/magic.log; echo "no build/layout/$$cell.gds"; exit 1; }; \
+	done
+
+couplings:
+	signoff extract signoff/mdac_core.toml mdac_core
+	/usr/bin/python3 scripts/couplings.py build/extracted/mdac_core.spice
 
 # Render the drawn core for the documentation
 layout-png:
