@@ -2,16 +2,16 @@
 
 namespace eval cap {
     variable flip 0
-    variable mirror_x 0.0
 }
 
-# Snap to the 5 nm grid, mirrored when drawing the n side
+# Mirror about the array centre while side n is drawn
 proc cap::fx {x} {
     variable flip
     variable mirror_x
     if {$flip} { set x [expr {2.0 * $mirror_x - $x}] }
     return $x
 }
+# Convert microns to the 5 nm grid
 proc cap::grid {value} {
     return [expr {round($value * 200.0)}]
 }
@@ -26,7 +26,7 @@ proc cap::setbox {x1 y1 x2 y2} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
 }
 
-# Paint, erase and label boxes
+# Paint, erase or label a box
 proc cap::rect {layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     paint $layer
@@ -58,6 +58,7 @@ proc cap::via1 {x y {w 0.26} {h 0.26}} { contact via1 m1 m2 0.06 0.06 $x $y $w $
 proc cap::via2 {x y {w 0.28} {h 0.28}} { contact via2 m2 m3 0.06 0.05 $x $y $w $h }
 proc cap::via3 {x y {w 0.32} {h 0.32}} { contact via3 m3 m4 0.07 0.06 $x $y $w $h }
 
+# Stack metal2 to metal4
 proc cap::stack23 {x y} {
     via2 $x $y 0.28 0.28
     via3 $x $y 0.36 0.36
@@ -78,7 +79,7 @@ proc cap::device {kind name w x y} {
     select clear
 }
 
-# Array constants
+# Set the array constants
 namespace eval cap {
     variable pitch_x 11.1
     variable pitch_y 8.76
@@ -98,7 +99,7 @@ namespace eval cap {
     variable exit_vgp 58.45
     variable exit_vgn 61.05
 
-    # trims and side tracks in west coordinates, mirrored for side n
+    # give trims and side tracks in side p coordinates
     variable trim_x -50.0
     variable cs_trim_y -27.0
     variable cf_trim_y 8.0
@@ -110,7 +111,7 @@ namespace eval cap {
     variable bridge_cs_x [expr {$trim_x + 16.965}]
     variable bridge_cf_x [expr {$trim_x + 23.6 - 16.965}]
 
-    # switch block
+    # lay out the switch block
     variable rail_west -60.5
     variable rail_side_east -7.5
     variable row_y -33.0
@@ -128,12 +129,12 @@ proc cap::constants {} {
 proc cap::column_x {c} { return [expr {$c * $::cap::pitch_x}] }
 proc cap::row_y {r} { return [expr {$r * $::cap::pitch_y}] }
 proc cap::rail_y {net} {
-    set index [lsearch $::cap::rails $net]
+    set index [lsearch -exact $::cap::rails $net]
     if {$index < 0} { error "no rail $net" }
     return [expr {-36.4 - 0.9 * $index}]
 }
 
-# Dummy unit, its top plate tied west to the guard
+# Draw a dummy unit with its top plate tied west to the guard
 proc cap::dummy_unit {x y} {
     constants
     rect mimcap [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -141,10 +142,11 @@ proc cap::dummy_unit {x y} {
     rect m4 [expr {$x - $pitch_x / 2.0}] [expr {$y - 0.6}] [expr {$x - 2.5}] [expr {$y + 0.6}]
 }
 
+# Draw the Cs and Cf columns of both sides in one array
 proc cap::main_array {} {
     constants
 
-    # Grounded metal3 sheet under the dummy ring and between the columns
+    # Lay a grounded metal3 sheet under the dummy ring and between the columns
     set sheet_south [expr {$row_south - $half - 1.0}]
     set sheet_north [expr {$row_north + $half + 1.0}]
     rect m3 [expr {[column_x -1] - $pitch_x / 2.0 - 0.6}] $sheet_south [expr {[column_x 8] + $pitch_x / 2.0 + 0.6}] $sheet_north
@@ -156,7 +158,7 @@ proc cap::main_array {} {
             [expr {$x + $half + 1.34}] [expr {[row_y 3] + $half + 1.34}]
     }
 
-    # Dummy ring
+    # Place the dummy ring
     foreach c {-1 8} {
         foreach y [list $row_south [row_y 0] [row_y 1] [row_y 2] [row_y 3] $row_north] {
             dummy_unit [column_x $c] $y
@@ -167,7 +169,7 @@ proc cap::main_array {} {
         dummy_unit [column_x $c] $row_north
     }
 
-    # Active columns, one bottom plate and one top strap each
+    # Draw the active columns, one bottom plate and one top strap each
     for {set c 0} {$c < 8} {incr c} {
         lassign [lindex $columns $c] top bottom
         set x [column_x $c]
@@ -182,7 +184,7 @@ proc cap::main_array {} {
         via2 $x [expr {$plate_south + 0.45}] 0.8 0.3
     }
 
-    # Guards between the columns, tied to the sheet; the outer west one runs down to the vss rail
+    # Run grounded metal4 guards between the columns, the outer two on to the vss rail and the bus shields
     for {set c -1} {$c <= 9} {incr c} {
         set x [expr {[column_x $c] - $pitch_x / 2.0}]
         set south [expr {$sheet_south + 0.3}]
@@ -201,6 +203,7 @@ proc cap::main_array {} {
     }
 }
 
+# Join the top plates above the array
 proc cap::north_buses {} {
     constants
     dict for {net y} $bus_north {
@@ -227,7 +230,7 @@ proc cap::north_buses {} {
     pin csap m3 [column_x 1] 43.1 [column_x 2] 44.1
     pin csan m3 [column_x 6] 41.1 [column_x 7] 42.1
 
-    # Grounded lines between the buses, tied to the outer guards
+    # Shield the buses from each other with grounded lines
     set west [expr {[column_x -1] - $pitch_x / 2.0}]
     set east [expr {[column_x 9] - $pitch_x / 2.0}]
     foreach y $shields {
@@ -236,7 +239,8 @@ proc cap::north_buses {} {
         contact via3 m3 m4 0.04 0.06 $east $y 0.32 0.32
     }
 
-    # Exits to the amplifier inputs, side p crossing the side n bus
+    # Take the summing nodes out to the amplifier inputs.
+    # The side p exit crosses the side n bus, which couples only the two summing nodes.
     foreach {net x} [list vgp $exit_vgp vgn $exit_vgn] {
         set y [dict get $bus_north $net]
         via3 $x $y 0.6 0.6
@@ -245,6 +249,7 @@ proc cap::north_buses {} {
     }
 }
 
+# Join the bottom plates below the array
 proc cap::south_buses {} {
     constants
     dict for {net y} $bus_south {
@@ -268,14 +273,14 @@ proc cap::south_buses {} {
     }
 }
 
-# Bridged trim array in a box of 23.6 um width, tracks to the west of it (east when turned)
+# Draw a bridged trim array 23.6 um wide, its tracks west of it (east when turned)
 proc cap::trim_array {x0 y0 turned groups} {
     set tx [list apply {{x0 turned u} {
         expr {$turned ? $x0 + 23.6 - $u : $x0 + $u}
     }} $x0 $turned]
     set rows {0 2.9 5.8 8.7 12.3 15.2 18.8 22.4}
 
-    # unit positions of each group
+    # list the unit positions of each group
     set units [dict create]
     for {set r 0} {$r < 7} {incr r} {
         set group [expr {$r < 4 ? 5 : ($r < 6 ? 4 : 3)}]
@@ -287,7 +292,7 @@ proc cap::trim_array {x0 y0 turned groups} {
     foreach u {12.3 15.2} { dict lappend units 1 [list $u 22.4] }
     dict lappend units 0 [list 18.8 22.4]
 
-    # bottom plates
+    # draw the bottom plates
     set plates {5 {-0.2 -0.2 22.5 10.9} 4 {-0.2 12.1 22.5 17.4} 3 {-0.2 18.6 22.5 21.0}
         2 {-1.0 22.2 10.9 24.6} 1 {12.1 22.2 17.4 24.6} 0 {18.6 22.2 21.6 24.6}}
     dict for {group box} $plates {
@@ -295,7 +300,7 @@ proc cap::trim_array {x0 y0 turned groups} {
         rect m3 [{*}$tx $u1] [expr {$y0 + $v1}] [{*}$tx $u2] [expr {$y0 + $v2}]
     }
 
-    # units with their top contacts and row straps
+    # draw the units with their top contacts and row straps
     dict for {group list} $units {
         foreach unit $list {
             lassign $unit u v
@@ -309,14 +314,14 @@ proc cap::trim_array {x0 y0 turned groups} {
     }
     rect m4 [{*}$tx 22.8] [expr {$y0 + 0.6}] [{*}$tx 23.6] [expr {$y0 + 28.4}]
 
-    # bridge capacitor, its bottom plate on the spine
+    # add the bridge capacitor, its bottom plate on the spine
     rect m3 [{*}$tx 14.8] [expr {$y0 + 25.8}] [{*}$tx 23.8] [expr {$y0 + 30.13}]
     rect mimcap [{*}$tx 15.0] [expr {$y0 + 26.0}] [{*}$tx 18.93] [expr {$y0 + 29.93}]
     rect mimcc [{*}$tx 16.465] [expr {$y0 + 27.465}] [{*}$tx 17.465] [expr {$y0 + 28.465}]
     rect m4 [{*}$tx 16.365] [expr {$y0 + 27.365}] [{*}$tx 17.565] [expr {$y0 + 28.565}]
     via3 [{*}$tx 23.2] [expr {$y0 + 27.965}] 0.4 0.4
 
-    # bottom plates out to their tracks, single-row groups in metal3, the shared row in metal2
+    # take the bottom plates to their tracks, the shared row in metal2
     set tracks [dict create]
     set taps {5 {m3 -0.2 5.35} 4 {m3 -0.2 14.75} 3 {m3 -0.2 19.8}
         2 {m2 -0.6 22.6} 1 {m2 14.75 23.4} 0 {m2 21.3 24.2}}
@@ -344,16 +349,16 @@ proc cap::trim_array {x0 y0 turned groups} {
     return $result
 }
 
-# Vertical metal4 track between two heights
+# Draw a vertical metal4 track
 proc cap::track {x y1 y2} {
     rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 
-# Trim arrays of one side and their tracks
+# Draw the trim arrays of one side with their tracks
 proc cap::trim_side {side} {
     constants
 
-    # Cs trim, bridge on csa, units switched between csb and vcm
+    # Draw the Cs trim, bridge on csa, units switched between csb and vcm
     set tracks [trim_array $trim_x $cs_trim_y 0 \
         [list 5 b5 4 b4 3 b3 2 b2 1 b1 0 b0]]
     dict for {net x} $tracks {
@@ -365,7 +370,7 @@ proc cap::trim_side {side} {
     rect m4 [expr {$x - 0.4}] [expr {[rail_y tbs] - 0.3}] [expr {$x + 0.4}] [expr {$cs_trim_y + 1.0}]
     via3 $x [rail_y tbs] 0.36 0.36
 
-    # Cf trim, turned, bridge on vg, units on vcm except the top group on cfb
+    # Draw the Cf copy turned, bridge on vg, units on vcm except the top group on cfb
     set tracks [trim_array $trim_x $cf_trim_y 1 \
         [list 5 cfb 4 vcm 3 vcm 2 vcm 1 vcm 0 vcm]]
     set y [dict get $::cap::bus_south cfb$side]
@@ -375,19 +380,19 @@ proc cap::trim_side {side} {
     track $x [expr {[rail_y vcm] - 0.3}] [expr {$cf_trim_y + 24.5}]
     via3 $x [rail_y vcm] 0.36 0.36
 
-    # Cf bridge node down the far side to its reset switches
+    # Take the Cf bridge node down the far side to its reset switches
     set y [expr {$cf_trim_y - 1.0}]
     rect m4 $trim_x [expr {$y - 0.4}] [expr {$trim_x + 0.8}] [expr {$cf_trim_y + 1.0}]
     rect m4 [expr {$track_tbf - 0.3}] [expr {$y - 0.4}] [expr {$trim_x + 0.8}] [expr {$y + 0.4}]
     track $track_tbf [expr {[rail_y tbf] - 0.3}] [expr {$y + 0.4}]
     via3 $track_tbf [rail_y tbf] 0.36 0.36
 
-    # Summing node down to the Cf bridge
+    # Drop the summing node to the Cf bridge
     set y [dict get $bus_north vg$side]
     rect m4 [expr {$bridge_cf_x - 0.5}] [expr {$cf_trim_y + 27.5}] [expr {$bridge_cf_x + 0.5}] [expr {$y + 0.5}]
     via3 $bridge_cf_x $y 0.6 0.6
 
-    # Cs top plate down to the Cs bridge
+    # Drop the Cs top plate to the Cs bridge
     set y [dict get $bus_north csa$side]
     set jog [expr {$cs_trim_y + 32.0}]
     track $track_csap [expr {$jog - 0.4}] [expr {$y + 0.5}]
@@ -397,14 +402,14 @@ proc cap::trim_side {side} {
     via3 $bridge_cs_x $jog 0.36 0.36
     rect m4 [expr {$bridge_cs_x - 0.5}] [expr {$cs_trim_y + 27.5}] [expr {$bridge_cs_x + 0.5}] [expr {$jog + 0.4}]
 
-    # Cs bottom plate down to the switches
+    # Take the Cs bottom plate down to the switches
     set y [dict get $bus_south csb$side]
     track $track_csbp [expr {[rail_y cs] - 0.3}] [expr {$y + 0.5}]
     via3 $track_csbp $y 0.6 0.6
     via3 $track_csbp [rail_y cs] 0.36 0.36
 }
 
-# Transistor with its source, gate and drain taken to their rails
+# Place a transistor and take its source, gate and drain to their rails
 proc cap::transistor {kind x y name w source gate drain} {
     device $kind $name $w $x $y
     set direction -1
@@ -414,7 +419,7 @@ proc cap::transistor {kind x y name w source gate drain} {
         via1 [expr {$x + $offset}] $y
         stub [expr {$x + $offset}] $y $net
     }
-    # widen the unused gate contact to the minimum metal1 area
+    # Widen the unused gate contact to the minimum metal1 area
     set pad [expr {$y - $direction * ($w / 2.0 + 0.16)}]
     rect m1 [expr {$x - 0.16}] $pad [expr {$x + 0.16}] [expr {$pad - $direction * 0.3}]
 
@@ -430,7 +435,7 @@ proc cap::stub {x y net} {
     via2 $x $rail
 }
 
-# Tap strip along a row of transistors, taken to its rail at the west end
+# Draw a tap strip along a row, tied to its rail at the west end
 proc cap::tap_strip {kind x1 x2 y net} {
     set x1 [expr {$x1 - 1.4}]
     set x2 [expr {$x2 + 1.0}]
@@ -449,6 +454,7 @@ proc cap::tap_strip {kind x1 x2 y net} {
     stub [expr {$x1 + 0.2}] $y $net
 }
 
+# Place the trim switches and bridge resets of one side, sizes as in the schematic
 proc cap::switch_side {side} {
     constants
     set nfets {}
@@ -463,7 +469,7 @@ proc cap::switch_side {side} {
     device_row pfet [expr {$x + 2.0}] $pfets
 }
 
-# Row of transistors of one kind with its tap strip; returns the next free x
+# Place a row of one kind with its tap strip and return the next free x
 proc cap::device_row {kind first devices} {
     constants
     set x $first
@@ -476,6 +482,7 @@ proc cap::device_row {kind first devices} {
     return $x
 }
 
+# Place the shared trim inverters
 proc cap::inverters {} {
     constants
     set nfets {}
@@ -488,7 +495,7 @@ proc cap::inverters {} {
     device_row pfet [expr {$x + 2.0}] $pfets
 }
 
-# Rails of the switch block, side nets on each side, shared nets across
+# Draw the switch rails, side nets on each side and shared nets across
 proc cap::rails {} {
     constants
     set east [expr {2 * $mirror_x - $rail_west}]
@@ -508,6 +515,7 @@ proc cap::rails {} {
     }
 }
 
+# Draw the whole array cell
 proc cap::draw_caparray {} {
     load caparray -silent
     units internal

@@ -19,7 +19,7 @@ foreach cell {caparray ota cmfb} {
     gds read [file join $cap::build $cell.gds]
 }
 
-# Pin rectangle of a cell in its own microns
+# Find a pin rectangle of a cell in its own microns
 proc cap::pin_box {cell net} {
     load $cell
     units internal
@@ -28,7 +28,7 @@ proc cap::pin_box {cell net} {
     return [lmap value [box values] {expr {$value / 200.0}}]
 }
 
-# Place a cell turned by 180 degrees or not, a local point on a parent point
+# Place a cell, turned by 180 degrees or not, with a local point on a core point
 namespace eval cap {
     variable placements [dict create]
 }
@@ -43,7 +43,7 @@ proc cap::place {cell instance turned local_x local_y x y} {
     dict set placements $cell [list $turned $local_x $local_y $x $y]
 }
 
-# A placed cell's point, pin centre or pin rectangle in the core
+# Map a placed cell's point, pin centre or pin rectangle into the core
 proc cap::point_at {cell px py} {
     variable placements
     lassign [dict get $placements $cell] turned local_x local_y x y
@@ -84,7 +84,7 @@ proc cap::draw_core {} {
     units internal
     set ::cap::flip 0
 
-    # Array at the origin, amplifier turned over it with its inputs on the array's exits
+    # Place the array at the origin and the amplifier turned over it, inputs on the array's exits
     place caparray xarray 0 0 0 0 0
     lassign [dict get $pins caparray vgp] x1 y1 x2 y2
     set exit_x [expr {($x1 + $x2) / 2.0}]
@@ -92,14 +92,14 @@ proc cap::draw_core {} {
     lassign [dict get $pins ota inn] x1 y1 x2 y2
     place ota xota 1 [expr {($x1 + $x2) / 2.0}] $y2 $exit_x [expr {$exit_top + 2.0}]
 
-    # Common-mode feedback turned, east of the amplifier's output end
+    # Place the feedback turned, east of the amplifier's output end
     set ota_east [lindex [pin_at ota vdd] 0]
     set ota_top [lindex [pin_at ota outp] 1]
     set cmfb_west [expr {$ota_east + 8.0}]
     lassign [dict get $pins cmfb outp] x1 y1 x2 y2
     place cmfb xcmfb 1 $x2 [expr {($y1 + $y2) / 2.0}] $cmfb_west [expr {$ota_top + 3.0}]
 
-    # Summing nodes straight up into the amplifier inputs
+    # Run the summing nodes straight up into the amplifier inputs
     foreach {net input} {vgp inn vgn inp} {
         lassign [dict get $pins caparray $net] x1 y1 x2 y2
         lassign [pin_at ota $input] x y
@@ -110,7 +110,7 @@ proc cap::draw_core {} {
         pin $net m4 [expr {$x - 0.5}] [expr {$y2 - 1.0}] [expr {$x + 0.5}] $y2
     }
 
-    # Outputs up from the amplifier and across to the feedback inputs, away from the summing nodes
+    # Run the outputs from the far end of the amplifier across to the feedback inputs
     foreach net {outp outn} {
         lassign [pin_at ota $net] x y
         lassign [pin_at cmfb $net] cx cy
@@ -120,7 +120,7 @@ proc cap::draw_core {} {
         pin $net m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     }
 
-    # Channel tracks between the amplifier and the feedback
+    # Assign channel tracks between the amplifier and the feedback
     set tracks {vss vdd vcm vbp cmc rst rstb}
     set track_x [dict create]
     set x [expr {$ota_east + 0.9}]
@@ -130,7 +130,7 @@ proc cap::draw_core {} {
     }
     set reach [dict create]
 
-    # Amplifier pins east to their tracks
+    # Connect the amplifier pins east to their tracks
     foreach net $tracks {
         lassign [pin_at ota $net] px py
         set tx [dict get $track_x $net]
@@ -139,7 +139,7 @@ proc cap::draw_core {} {
         dict lappend reach $net $py
     }
 
-    # Feedback pins west to their tracks
+    # Connect the feedback pins west to their tracks
     foreach net {vcm vbp cmc} {
         lassign [pin_at cmfb $net] px py
         set tx [dict get $track_x $net]
@@ -148,7 +148,7 @@ proc cap::draw_core {} {
         dict lappend reach $net $py
     }
 
-    # Feedback supplies from its full-width strips
+    # Connect the feedback supplies from its full-width strips
     foreach net {vdd vss} {
         lassign [pin_at cmfb $net] px py
         set west [lindex [pin_at cmfb outp] 0]
@@ -158,7 +158,7 @@ proc cap::draw_core {} {
         dict lappend reach $net $py
     }
 
-    # Feedback resets from its far edge, around its south side
+    # Bring the feedback resets from its far edge around its south side
     lassign [dict get $pins cmfb bbox] x1 y1 x2 y2
     set cmfb_south [lindex [point_at cmfb $x2 $y2] 1]
     set y [expr {$cmfb_south - 1.5}]
@@ -177,7 +177,7 @@ proc cap::draw_core {} {
         set y [expr {$y - 1.0}]
     }
 
-    # Supplies and vcm down the east side to the array rails
+    # Take the supplies and vcm down the east side to the array rails
     set rail_end [lindex [dict get $pins caparray bbox] 2]
     set y [expr {$exit_top + 1.0}]
     set column [expr {$rail_end + 1.3}]
@@ -195,14 +195,14 @@ proc cap::draw_core {} {
         set column [expr {$column + 1.0}]
     }
 
-    # Tracks as far as their vias reach
+    # Draw each track as far as its vias reach
     dict for {net ys} $reach {
         set ys [lsort -real $ys]
         set tx [dict get $track_x $net]
         rect m4 [expr {$tx - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$tx + 0.2}] [expr {[lindex $ys end] + 0.3}]
     }
 
-    # Ports of the array, the amplifier biases and the feedback clocks on top-level metal
+    # Label the ports of the array, the amplifier biases and the feedback clocks
     foreach {cell net port layer} {
         caparray csap csap m3 caparray csan csan m3 caparray csbp csbp m3 caparray csbn csbn m3
         caparray cfbp cfbp m3 caparray cfbn cfbn m3
