@@ -10,6 +10,14 @@ xb ibias vcmi vbn vbp vbnc vbpc vbo vdd vss bias
 x1 vgp vgn oap oan cmc vss vdd vcm vbn vbp vbnc vbpc vbo vota vss ota
 * CMFB held in c1, with refresh set A on the outputs
 x2 outp outn vcm cmcf vdd vss vss vdd vss vdd vbp vdd vss cmfb
+* Wiring of the drawn OTA and CMFB, rounded from their extraction, because the schematic OTA
+* carries none: first-stage outputs, outputs, and the Miller capacitor's fringe to its resistor
+cwire_o1p x1.o1p vss 42f
+cwire_o1n x1.o1n vss 40f
+cwire_outp oap vss 78f
+cwire_outn oan vss 78f
+cwire_zp x1.zp oap 36f
+cwire_zn x1.zn oan 36f
 xcfp vgn outp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xcfn vgp outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 W=13.08 L=13.08 MF=1 m=1
