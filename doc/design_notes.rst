@@ -151,3 +151,58 @@ Gain at the centre code (open)
    (about 95 dB open loop), and its cause is still open. One trim step moves G/2 by
    0.025 %, so the trim procedure, which is not built yet, will choose a code about two
    steps above the centre.
+
+Layout of the MDAC core
+-----------------------
+
+Magic procedures inside a namespace
+   Inside the drawing namespace the global names load, box and port did not resolve to
+   Magic's commands, and procedures of the same names recursed into themselves with an empty
+   error. The scripts call magic::box, magic::load and magic::port explicitly.
+
+MIM spacing in the CMFB
+   The CMFB broke capm.11, which keeps a MIM at least 1.34 µm from unrelated metal3, because
+   the via under each top plate and the gap between plates were too close. The via sits
+   1.5 µm below the plate and the plates are 1.5 µm apart.
+
+Track and gate-bar heights
+   A net that is both a drain track and a gate bar in one OTA row had one height in the lookup
+   table, so the drain vias of o1p and o1n landed at gate-bar height and pcm lost its track.
+   Tracks and gate bars now have separate keys.
+
+Crossed Miller resistor runs
+   The metal4 run of zn to its capacitor crossed that of zp, and LVS merged the two nodes. The
+   runs were swapped.
+
+Switch row of the trim arrays
+   The NMOS row sent its wires up and the PMOS row sent them down at the same x positions, so
+   every trim bit was shorted to its inverse and the trim nodes to csbp. Both kinds now sit in
+   one row at separate x ranges and every wire runs down to the rails.
+
+Touching guard rings
+   The kit transistors' own guard rings touched at a 1.75 µm pitch, which Magic refuses for
+   contacts of neighbouring subcells. The devices are drawn without guard rings, with one
+   continuous tap strip per row.
+
+Off-centre transistor cells
+   With one gate contact the kit's transistor generator shifts the device away from its cell
+   centre, which broke the wiring grid. Both gate contacts are kept, and the unused one is
+   widened to the least metal1 area.
+
+High-resistance marker lost on a second write
+   Magic 8.3.629 drops the high-resistance marker (86/20) from a cell the second time that cell
+   is written in one session. In mdac_core the OTA's nulling resistors then extracted as
+   generic poly resistors and LVS failed. layout/mdac_core.tcl reads the leaf GDS files back as
+   read-only cells, which are copied unchanged.
+
+Pin lookup
+   Magic's findlabel returned the previous box unless the cell was selected first, so every pin
+   read the same place and the OTA was placed on top of the array. Each lookup now selects the
+   cell first.
+
+Coupling of the top-plate buses
+   The trial array (the capacitor array extracted alone) gave 5.07 fF from vgp to csap, from
+   buses running side by side. Grounded metal3 lines now run between the north buses, which
+   brings every vg-to-top-plate coupling to about 1 fF. The couplings that cost gain, from each
+   summing node to a Cs bottom plate or an output, extract at 0 fF on both sides (make
+   couplings).
