@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check layout couplings layout-png convert test trim-search mismatch crossings clean
+.PHONY: all netlists rtl rtl-check layout couplings layout-png convert test trim-search skew mismatch crossings clean
 
 all: netlists rtl layout
 
@@ -25,6 +25,9 @@ convert: all
 trim-search: all
 	signoff sim signoff/adc.toml trim_search --corner tt --out build/runs/trim_search
 	python3 scripts/trim_search.py --record build/runs/trim_search/spec/trim_search/tt/command.log
+
+skew: all
+	SKEW_JOBS=4 signoff sim signoff/adc.toml skew --corner ss_cold,ff_hot -j 2 --out build/runs/skew
 
 mismatch: all
 	signoff sim analysis/mismatch.toml gain --corner tt --samples 20 -j 4 --out build/runs/mismatch
