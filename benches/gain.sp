@@ -5,25 +5,44 @@ First-cycle interstage gain with the committed trim code
 .include $ROOT/spice/adc_analog.spice
 .include $ROOT/benches/macro_sources.spice
 
-* Sample +-0.175 V in S1, each amplified in one 250 ns A1
+* Sample +-0.175 V in S1, amplify in A1, resample the residue in S2 and amplify it again in A2
 .param tick=125n edge=0.45n
 .param a1={11n+24*tick} a2={11n+48*tick}
-vinp_source vinp_drive 0 pwl(0 0.8875 {a1+4*tick} 0.8875 {a1+4*tick+50n} 0.7125)
-vinn_source vinn_drive 0 pwl(0 0.7125 {a1+4*tick} 0.7125 {a1+4*tick+50n} 0.8875)
+vinp_source vinp_drive 0 pwl(0 0.8875 {a1+8*tick} 0.8875 {a1+8*tick+50n} 0.7125)
+vinn_source vinn_drive 0 pwl(0 0.7125 {a1+8*tick} 0.7125 {a1+8*tick+50n} 0.8875)
 rvinp vinp_drive vinp 100
 rvinn vinn_drive vinn 100
 
 * Drive the phases 0.35 ns after the clock crosses mid-rise, as the sequencer does
-vamp amp_drive 0 pwl(0 0 {a1+edge} 0 {a1+edge+0.2n} {vdd} {a1+2*tick+edge} {vdd} {a1+2*tick+edge+0.2n} 0
-+ {a2+edge} 0 {a2+edge+0.2n} {vdd} {a2+2*tick+edge} {vdd} {a2+2*tick+edge+0.2n} 0)
-vs1 s1_drive 0 pwl(0 {vdd} {a1+edge} {vdd} {a1+edge+0.2n} 0 {a1+2*tick+edge} 0 {a1+2*tick+edge+0.2n} {vdd}
-+ {a2+edge} {vdd} {a2+edge+0.2n} 0 {a2+2*tick+edge} 0 {a2+2*tick+edge+0.2n} {vdd})
+vamp amp_drive 0 pwl(0 0
++ {a1+edge} 0 {a1+edge+0.2n} {vdd} {a1+2*tick+edge} {vdd} {a1+2*tick+edge+0.2n} 0
++ {a1+4*tick+edge} 0 {a1+4*tick+edge+0.2n} {vdd} {a1+6*tick+edge} {vdd} {a1+6*tick+edge+0.2n} 0
++ {a2+edge} 0 {a2+edge+0.2n} {vdd} {a2+2*tick+edge} {vdd} {a2+2*tick+edge+0.2n} 0
++ {a2+4*tick+edge} 0 {a2+4*tick+edge+0.2n} {vdd} {a2+6*tick+edge} {vdd} {a2+6*tick+edge+0.2n} 0)
+vsamp samp_drive 0 pwl(0 0
++ {a1+2*tick+edge} 0 {a1+2*tick+edge+0.2n} {vdd} {a1+4*tick+edge} {vdd} {a1+4*tick+edge+0.2n} 0
++ {a2+2*tick+edge} 0 {a2+2*tick+edge+0.2n} {vdd} {a2+4*tick+edge} {vdd} {a2+4*tick+edge+0.2n} 0)
+vs1 s1_drive 0 pwl(0 {vdd}
++ {a1+edge} {vdd} {a1+edge+0.2n} 0 {a1+6*tick+edge} 0 {a1+6*tick+edge+0.2n} {vdd}
++ {a2+edge} {vdd} {a2+edge+0.2n} 0 {a2+6*tick+edge} 0 {a2+6*tick+edge+0.2n} {vdd})
 ramp amp_drive amp 50
+rsamp samp_drive samp 50
 rs1 s1_drive s1 50
-vsamp samp 0 0
-vtrk trk_drive 0 {vdd}
+
+* Strobe the comparators in the first half of the tick before each freeze, as the sequencer does
+.param half={tick/2}
+vstrobe strobe_drive 0 pwl(0 0
++ {a1-tick+edge} 0 {a1-tick+edge+0.2n} {vdd} {a1-half+edge} {vdd} {a1-half+edge+0.2n} 0
++ {a1+3*tick+edge} 0 {a1+3*tick+edge+0.2n} {vdd} {a1+3*tick+half+edge} {vdd} {a1+3*tick+half+edge+0.2n} 0
++ {a2-tick+edge} 0 {a2-tick+edge+0.2n} {vdd} {a2-half+edge} {vdd} {a2-half+edge+0.2n} 0
++ {a2+3*tick+edge} 0 {a2+3*tick+edge+0.2n} {vdd} {a2+3*tick+half+edge} {vdd} {a2+3*tick+half+edge+0.2n} 0)
+vtrk trk_drive 0 pwl(0 {vdd}
++ {a1-tick+edge} {vdd} {a1-tick+edge+0.2n} 0 {a1+half+edge} 0 {a1+half+edge+0.2n} {vdd}
++ {a1+3*tick+edge} {vdd} {a1+3*tick+edge+0.2n} 0 {a1+4*tick+half+edge} 0 {a1+4*tick+half+edge+0.2n} {vdd}
++ {a2-tick+edge} {vdd} {a2-tick+edge+0.2n} 0 {a2+half+edge} 0 {a2+half+edge+0.2n} {vdd}
++ {a2+3*tick+edge} {vdd} {a2+3*tick+edge+0.2n} 0 {a2+4*tick+half+edge} 0 {a2+4*tick+half+edge+0.2n} {vdd})
+rstrobe strobe_drive strobe 50
 rtrk trk_drive trk 50
-vstrobe strobe 0 0
 
 * Hold the digit at 1 through the decision inputs
 vdtop dtop 0 0
@@ -33,10 +52,10 @@ rdbot dbot_drive dbot 50
 xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop qbot
 + trim0 trim1 trim2 trim3 trim4 trim5 vdd vss adc_analog
 
-.save v(vinp) v(vinn) v(xana.outp) v(xana.outn) v(vdd)
+.save v(vinp) v(vinn) v(xana.outp) v(xana.outn) v(vdd) v(xana.vcmi)
 
-* Read the input at the sampling edge and the residue at the end of A1
-.tran 5n {a2+2*tick+20n}
+* Read the input at the sampling edge and the residues 1 ns before the ends of A1 and A2
+.tran 5n {a2+6*tick+20n}
 .csparam a1={a1} a2={a2} tick={tick}
 
 .control
@@ -45,12 +64,25 @@ let input = v(vinp) - v(vinn)
 let residue = v(xana.outp) - v(xana.outn)
 let end1 = a1 + 2*tick - 1n
 let end2 = a2 + 2*tick - 1n
+let again1 = a1 + 6*tick - 1n
+let again2 = a2 + 6*tick - 1n
 meas tran xp find input at=$&a1
 meas tran rp find residue at=$&end1
+meas tran qp find residue at=$&again1
 meas tran xn find input at=$&a2
 meas tran rn find residue at=$&end2
+meas tran qn find residue at=$&again2
 meas tran supply_v find v(vdd) at=$&end2
-echo "xp xn rp rn" > gain.dat
-echo "$&xp $&xn $&rp $&rn" >> gain.dat
+echo "progress: both inputs amplified twice"
+
+* Print the swing of VCMI around each freeze
+let from1 = a1 - 10n
+let to1 = a1 + 20n
+meas tran vcmi_max1 max v(xana.vcmi) from=$&from1 to=$&to1
+meas tran vcmi_min1 min v(xana.vcmi) from=$&from1 to=$&to1
+let swing = (vcmi_max1 - vcmi_min1) * 1000
+echo "vcmi_swing_mv = $&swing"
+echo "xp xn rp rn qp qn" > gain.dat
+echo "$&xp $&xn $&rp $&rn $&qp $&qn" >> gain.dat
 .endc
 .end

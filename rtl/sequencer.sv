@@ -30,6 +30,8 @@ module sequencer (
     logic       test_frame;
     logic       final_bit;
     logic [9:0] code;
+    logic       strobe_tick;
+    logic       strobe_done;
 
     // Count ticks of the frame
     assign next_tick = (tick == FRAME_TICKS - 1) ? 7'd0 : tick + 7'd1;
@@ -43,20 +45,30 @@ module sequencer (
     // Decode phases for the coming tick
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            amp    <= 1'b0;
-            samp   <= 1'b0;
-            s1     <= 1'b1;
-            strobe <= 1'b0;
-            trk    <= 1'b1;
-            eoc    <= 1'b0;
+            amp         <= 1'b0;
+            samp        <= 1'b0;
+            s1          <= 1'b1;
+            strobe_tick <= 1'b0;
+            eoc         <= 1'b0;
         end else begin
-            amp    <= (next_tick >= 2) && (next_tick <= 35) && next_tick[1];
-            samp   <= (next_tick >= 4) && (next_tick <= 37) && !next_tick[1];
-            s1     <= (next_tick >= OUTPUT_TICK) || (next_tick <= 1);
-            strobe <= (next_tick <= 37) && (next_tick[1:0] == 2'd1);
-            trk    <= !((next_tick <= 37) && (next_tick[1:0] == 2'd1));
-            eoc    <= (next_tick == OUTPUT_TICK);
+            amp         <= (next_tick >= 2) && (next_tick <= 35) && next_tick[1];
+            samp        <= (next_tick >= 4) && (next_tick <= 37) && !next_tick[1];
+            s1          <= (next_tick >= OUTPUT_TICK) || (next_tick <= 1);
+            strobe_tick <= (next_tick <= 37) && (next_tick[1:0] == 2'd1);
+            eoc         <= (next_tick == OUTPUT_TICK);
         end
+
+    // Time the comparator clocks on the falling clock edge
+    // The strobe ends in mid-tick and tracking resumes in mid-tick of the next one, 62.5 ns
+    // either side of a sampling edge, to keep comparator edges out of the 50 ns before it.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            strobe_done <= 1'b0;
+        else
+            strobe_done <= strobe_tick;
+
+    assign strobe = strobe_tick && !strobe_done;
+    assign trk    = !(strobe_tick || strobe_done);
 
     // Synchronise TEST and hold it for the frame
     always_ff @(posedge clk or negedge rst_n)

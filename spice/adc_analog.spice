@@ -9,7 +9,7 @@ xladder vrefp vrefn t38 t58 vss ladder
 
 * MDAC core
 xcore vgp vgn csap csan csbp csbn cfbp cfbn outp outn
-+ trim0 trim1 trim2 trim3 trim4 trim5 rst rstb rst rstb c1 c1b c2 c2b
++ trim0 trim1 trim2 trim3 trim4 trim5 brst brstb rst rstb c1 c1b c2 c2b
 + vcm vcmi vbn vbp vbnc vbpc vbo vdd vss mdac_core
 
 * Sampling and MDAC switches
@@ -21,7 +21,7 @@ xswitch vinp vinn vrefp vrefn vcm vcmi vgp vgn csap csan csbp csbn cfbp cfbn
 * Phases and drivers
 xphase clk amp samp s1 trk strobe dtop dbot
 + pse pseb s1e s1eb s1l s1lb sr srb pa pab dacp dacpb dacn dacnb dacz daczb cfo cfob ins insb
-+ rst rstb c1 c1b c2 c2b trkc trkcb clkc clkcb
++ rst rstb brst brstb c1 c1b c2 c2b trkc trkcb clkc clkcb
 + vdd vss phasegen
 
 * Comparators at +vref/4 and -vref/4

@@ -60,15 +60,16 @@ module sequencer_tb;
         return int'(upper) + int'(lower);
     endfunction
 
-    // Expected phase outputs of a tick
-    function automatic logic [5:0] phases(input int t);
-        logic a, s, o, st, e;
+    // Expected phase outputs in the first or second half of a tick
+    function automatic logic [5:0] phases(input int t, input bit second_half);
+        logic a, s, o, st, tr, e;
         a  = (t >= 2) && (t <= 35) && (t % 4 >= 2);
         s  = (t >= 4) && (t <= 37) && (t % 4 <= 1);
         o  = !a && !s;
-        st = (t <= 37) && (t % 4 == 1);
+        st = (t <= 37) && (t % 4 == 1) && !second_half;
+        tr = !(((t <= 37) && (t % 4 == 1)) || ((t <= 38) && (t % 4 == 2) && !second_half));
         e  = (t == 38);
-        return {a, s, o, st, !st, e};
+        return {a, s, o, st, tr, e};
     endfunction
 
     int expected;
@@ -139,10 +140,14 @@ module sequencer_tb;
                     test = test_next;
                 end
 
+                check({amp, samp, s1, strobe, trk, eoc} == phases(tick, 0),
+                      $sformatf("frame %0d tick %0d, first half: phases %b, expected %b", frame,
+                                tick, {amp, samp, s1, strobe, trk, eoc}, phases(tick, 0)));
                 @(negedge clk);
-                check({amp, samp, s1, strobe, trk, eoc} == phases(tick),
-                      $sformatf("frame %0d tick %0d: phases %b, expected %b", frame, tick,
-                                {amp, samp, s1, strobe, trk, eoc}, phases(tick)));
+                #10;
+                check({amp, samp, s1, strobe, trk, eoc} == phases(tick, 1),
+                      $sformatf("frame %0d tick %0d, second half: phases %b, expected %b", frame,
+                                tick, {amp, samp, s1, strobe, trk, eoc}, phases(tick, 1)));
                 if (frame == 0 && s1)
                     idle_ticks++;
 
