@@ -29,7 +29,8 @@ ramp amp_drive amp 50
 rsamp samp_drive samp 50
 rs1 s1_drive s1 50
 
-* Strobe the comparators in the first half of the tick before each freeze, as the sequencer does
+* Strobe the comparators in the first half of the tick before each freeze and track in sampling,
+* as the sequencer does
 .param half={tick/2}
 vstrobe strobe_drive 0 pwl(0 0
 + {a1-tick+edge} 0 {a1-tick+edge+0.2n} {vdd} {a1-half+edge} {vdd} {a1-half+edge+0.2n} 0
@@ -37,10 +38,10 @@ vstrobe strobe_drive 0 pwl(0 0
 + {a2-tick+edge} 0 {a2-tick+edge+0.2n} {vdd} {a2-half+edge} {vdd} {a2-half+edge+0.2n} 0
 + {a2+3*tick+edge} 0 {a2+3*tick+edge+0.2n} {vdd} {a2+3*tick+half+edge} {vdd} {a2+3*tick+half+edge+0.2n} 0)
 vtrk trk_drive 0 pwl(0 {vdd}
-+ {a1-tick+edge} {vdd} {a1-tick+edge+0.2n} 0 {a1+half+edge} 0 {a1+half+edge+0.2n} {vdd}
-+ {a1+3*tick+edge} {vdd} {a1+3*tick+edge+0.2n} 0 {a1+4*tick+half+edge} 0 {a1+4*tick+half+edge+0.2n} {vdd}
-+ {a2-tick+edge} {vdd} {a2-tick+edge+0.2n} 0 {a2+half+edge} 0 {a2+half+edge+0.2n} {vdd}
-+ {a2+3*tick+edge} {vdd} {a2+3*tick+edge+0.2n} 0 {a2+4*tick+half+edge} 0 {a2+4*tick+half+edge+0.2n} {vdd})
++ {a1-tick+edge} {vdd} {a1-tick+edge+0.2n} 0 {a1+2*tick+edge} 0 {a1+2*tick+edge+0.2n} {vdd}
++ {a1+3*tick+edge} {vdd} {a1+3*tick+edge+0.2n} 0 {a1+6*tick+edge} 0 {a1+6*tick+edge+0.2n} {vdd}
++ {a2-tick+edge} {vdd} {a2-tick+edge+0.2n} 0 {a2+2*tick+edge} 0 {a2+2*tick+edge+0.2n} {vdd}
++ {a2+3*tick+edge} {vdd} {a2+3*tick+edge+0.2n} 0 {a2+6*tick+edge} 0 {a2+6*tick+edge+0.2n} {vdd})
 rstrobe strobe_drive strobe 50
 rtrk trk_drive trk 50
 

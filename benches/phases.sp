@@ -44,8 +44,8 @@ rqbot qbot_s qbot 1k
 xsequencer clk rst_n test qtop qbot amp samp s1 trk strobe eoc
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdd vss sequencer
 xphases clk amp samp s1 trk strobe qtop qbot pse pseb s1e s1eb s1l s1lb sr srb pa pab
-+ dacp dacpb dacn dacnb dacz daczb cfo cfob ins insb rst rstb c1 c1b c2 c2b trkc trkcb clkc clkcb
-+ vdd vss phasegen
++ dacp dacpb dacn dacnb dacz daczb cfo cfob ins insb rst rstb brst brstb c1 c1b c2 c2b
++ trkc trkcb clkc clkcb vdd vss phasegen
 xswitches vinp vinn vrefp vrefn vcm vcmi vgp vgn csap csan csbp csbn cfbp cfbn outp outn cmpp cmpn
 + s1e s1eb pse pseb pa pab s1l s1lb sr srb cfo cfob dacp dacpb dacn dacnb dacz daczb ins insb
 + vdd vss switches
@@ -68,6 +68,8 @@ xcmpn cmpn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 * Gate loads of the reset, CMFB and comparator switches
 xload_rst_n vss rst vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_rst_p vdd rstb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload_brst_n vss brst vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xload_brst_p vdd brstb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xload_c1_n vss c1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_c1_p vdd c1b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_c2_n vss c2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -138,7 +140,7 @@ set num_threads=1
 save v(vdd) v(clk) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(pse) v(pseb) v(s1e) v(s1eb) v(s1l) v(s1lb) v(sr) v(srb) v(pa) v(pab)
 + v(dacp) v(dacpb) v(dacn) v(dacnb) v(dacz) v(daczb) v(cfo) v(cfob) v(ins) v(insb) v(rst) v(rstb)
-+ v(c1) v(c1b) v(c2) v(c2b) v(trkc) v(trkcb) v(clkc) v(clkcb)
++ v(brst) v(brstb) v(c1) v(c1b) v(c2) v(c2b) v(trkc) v(trkcb) v(clkc) v(clkcb)
 + i(vron_vgp) i(vron_csap) i(vron_csbp) i(vron_cfbp) i(vron_cmpp)
 tran 5n 10u
 echo "progress: frame simulated"
@@ -151,9 +153,11 @@ let vh = supply / 2
 set half = "$&vh"
 let on_pse = (v(pse) + supply - v(pseb) + abs(v(pse) - supply + v(pseb))) / 2
 let on_s1e = (v(s1e) + supply - v(s1eb) + abs(v(s1e) - supply + v(s1eb))) / 2
+let on_brst = (v(brst) + supply - v(brstb) + abs(v(brst) - supply + v(brstb))) / 2
 let on_s1l = (v(s1l) + supply - v(s1lb) + abs(v(s1l) - supply + v(s1lb))) / 2
 let on_sr = (v(sr) + supply - v(srb) + abs(v(sr) - supply + v(srb))) / 2
 let on_pa = (v(pa) + supply - v(pab) + abs(v(pa) - supply + v(pab))) / 2
+let on_rst = (v(rst) + supply - v(rstb) + abs(v(rst) - supply + v(rstb))) / 2
 let on_dacp = (v(dacp) + supply - v(dacpb) + abs(v(dacp) - supply + v(dacpb))) / 2
 let on_dacn = (v(dacn) + supply - v(dacnb) + abs(v(dacn) - supply + v(dacnb))) / 2
 let on_dacz = (v(dacz) + supply - v(daczb) + abs(v(dacz) - supply + v(daczb))) / 2
@@ -164,159 +168,193 @@ let on_trkc = (v(trkc) + supply - v(trkcb) + abs(v(trkc) - supply + v(trkcb))) /
 let on_clkc = (v(clkc) + supply - v(clkcb) + abs(v(clkc) - supply + v(clkcb))) / 2
 * Only one DAC select closes in a cycle, so their sum crosses mid-supply with it
 let on_dac = on_dacp + on_dacn + on_dacz
+* The CMFB clocks close in turn, so their sum falls and rises once at each change
+let on_cmfb = on_c1 + on_c2
 
 * Start of tick 0 of the frame and one tick
 let frame = 5062.6e-9
 let tick = 125e-9
 let missing = 0
-let lead_min = 1
-let lead_max = -1
-let pa_min = 1
-let pa_max = -1
-let dac_min = 1
-let dac_max = -1
-let pse_pa_min = 1
-let cfo_min = 1
-let cfo_max = -1
-let sr_s1l_min = 1
+let misordered = 0
+let plates_min = 1
+let plates_max = -1
+let close_min = 1
+let close_max = -1
+let chain_min = 1
+let break_min = 1
+let break_max = -1
 let cmfb_min = 1
 let cmfb_max = -1
 let clkc_min = 1
 let clkc_max = -1
+let quiet_min = 1
 let dac_errors = 0
-let ins_gap = -1
 
-* Open sampling, close amplification: ticks 2, 6, ..., 34
-foreach t 2 6 10 14 18 22 26 30 34
+* Freeze of S1 to A1 at tick 2: s1e and the bridge resets, s1l 2 ns on, then rst, then the DAC and cfo
+let start = frame + 2 * tick - 1e-9
+set td = "$&start"
+let freeze = 0
+let bridge = 0
+let plates = 0
+let release = 0
+let dac_closes = 0
+let cfo_closes = 0
+meas tran freeze when on_s1e=$half fall=1 td=$td
+meas tran bridge when on_brst=$half fall=1 td=$td
+meas tran plates when on_s1l=$half fall=1 td=$td
+meas tran release when on_rst=$half fall=1 td=$td
+meas tran dac_closes when on_dac=$half rise=1 td=$td
+meas tran cfo_closes when on_cfo=$half rise=1 td=$td
+if freeze = 0 | bridge = 0 | plates = 0 | release = 0 | dac_closes = 0 | cfo_closes = 0
+  let missing = missing + 1
+end
+let bridge_skew = abs(bridge - freeze)
+let plates_min = plates - freeze
+let plates_max = plates - freeze
+let first_close = dac_closes
+if cfo_closes lt first_close
+  let first_close = cfo_closes
+end
+let last_close = dac_closes
+if cfo_closes gt last_close
+  let last_close = cfo_closes
+end
+if release le plates | first_close le release
+  let misordered = misordered + 1
+end
+let close_min = first_close - freeze
+let close_max = last_close - freeze
+let chain_min = release - plates
+if first_close - release lt chain_min
+  let chain_min = first_close - release
+end
+let freezes = vector(9)
+let freezes[0] = freeze
+
+* Freeze of S(i) to A(i) at ticks 6, ..., 34: pse, then sr, then pa and the DAC
+let k = 1
+foreach t 6 10 14 18 22 26 30 34
   let start = frame + $t * tick - 1e-9
   set td = "$&start"
-  let early = 0
-  let late = 0
-  let closes = 0
+  let freeze = 0
+  let output_opens = 0
+  let pa_closes = 0
   let dac_closes = 0
-  meas tran early when on_pse=$half fall=1 td=$td
-  if $t = 2
-    meas tran late when on_s1l=$half fall=1 td=$td
-  else
-    meas tran late when on_sr=$half fall=1 td=$td
-  end
-  meas tran closes when on_pa=$half rise=1 td=$td
+  meas tran freeze when on_pse=$half fall=1 td=$td
+  meas tran output_opens when on_sr=$half fall=1 td=$td
+  meas tran pa_closes when on_pa=$half rise=1 td=$td
   meas tran dac_closes when on_dac=$half rise=1 td=$td
-  if early = 0 | late = 0 | closes = 0 | dac_closes = 0
+  if freeze = 0 | output_opens = 0 | pa_closes = 0 | dac_closes = 0
     let missing = missing + 1
   end
-  let lead = late - early
-  let gap = closes - late
-  let dac_gap = dac_closes - late
-  let pse_gap = closes - early
-  if lead lt lead_min
-    let lead_min = lead
+  if output_opens le freeze | pa_closes le output_opens | dac_closes le output_opens
+    let misordered = misordered + 1
   end
-  if lead gt lead_max
-    let lead_max = lead
+  let first_close = pa_closes
+  if dac_closes lt first_close
+    let first_close = dac_closes
   end
-  if gap lt pa_min
-    let pa_min = gap
+  let last_close = pa_closes
+  if dac_closes gt last_close
+    let last_close = dac_closes
   end
-  if gap gt pa_max
-    let pa_max = gap
+  if output_opens - freeze lt chain_min
+    let chain_min = output_opens - freeze
   end
-  if dac_gap lt dac_min
-    let dac_min = dac_gap
+  if first_close - output_opens lt chain_min
+    let chain_min = first_close - output_opens
   end
-  if dac_gap gt dac_max
-    let dac_max = dac_gap
+  if first_close - freeze lt close_min
+    let close_min = first_close - freeze
   end
-  if pse_gap lt pse_pa_min
-    let pse_pa_min = pse_gap
+  if last_close - freeze gt close_max
+    let close_max = last_close - freeze
   end
-  if $t = 2
-    let early = 0
-    let closes = 0
-    meas tran early when on_s1e=$half fall=1 td=$td
-    meas tran closes when on_cfo=$half rise=1 td=$td
-    if early = 0 | closes = 0
-      let missing = missing + 1
-    end
-    let lead = late - early
-    let gap = closes - late
-    if lead lt lead_min
-      let lead_min = lead
-    end
-    if lead gt lead_max
-      let lead_max = lead
-    end
-    if gap lt cfo_min
-      let cfo_min = gap
-    end
-    if gap gt cfo_max
-      let cfo_max = gap
-    end
-    let ins_falls = 0
-    meas tran ins_falls when v(ins)=$half fall=1 td=$td
-    if ins_falls = 0
-      let missing = missing + 1
-    end
-    let ins_gap = ins_falls - late
-  end
+  let freezes[k] = freeze
+  let k = k + 1
 end
 
-* Open amplification, close sampling: ticks 4, 8, ..., 36
+* Break before make from A to S at ticks 4, ..., 36: pa before pse, the DAC before sr
 foreach t 4 8 12 16 20 24 28 32 36
   let start = frame + $t * tick - 1e-9
   set td = "$&start"
-  let opens = 0
+  let pa_opens = 0
   let dac_opens = 0
-  let closes = 0
   let pse_closes = 0
-  meas tran opens when on_pa=$half fall=1 td=$td
+  let sr_closes = 0
+  meas tran pa_opens when on_pa=$half fall=1 td=$td
   meas tran dac_opens when on_dac=$half fall=1 td=$td
-  meas tran closes when on_sr=$half rise=1 td=$td
   meas tran pse_closes when on_pse=$half rise=1 td=$td
-  if opens = 0 | dac_opens = 0 | closes = 0 | pse_closes = 0
+  meas tran sr_closes when on_sr=$half rise=1 td=$td
+  if pa_opens = 0 | dac_opens = 0 | pse_closes = 0 | sr_closes = 0
     let missing = missing + 1
   end
-  let gap = closes - opens
-  let dac_gap = closes - dac_opens
-  let pse_gap = pse_closes - opens
-  if gap lt pa_min
-    let pa_min = gap
+  let gap = pse_closes - pa_opens
+  if sr_closes - dac_opens lt gap
+    let gap = sr_closes - dac_opens
   end
-  if gap gt pa_max
-    let pa_max = gap
+  if gap lt break_min
+    let break_min = gap
   end
-  if dac_gap lt dac_min
-    let dac_min = dac_gap
-  end
-  if dac_gap gt dac_max
-    let dac_max = dac_gap
-  end
-  if pse_gap lt pse_pa_min
-    let pse_pa_min = pse_gap
+  if gap gt break_max
+    let break_max = gap
   end
 end
 
-* Return to input sampling: tick 38
+* Return to S1 at tick 38: sr and cfo open before s1l closes
 let start = frame + 38 * tick - 1e-9
 set td = "$&start"
-let opens = 0
+let sr_opens = 0
 let cfo_opens = 0
-let closes = 0
-meas tran opens when on_sr=$half fall=1 td=$td
+let plates_close = 0
+meas tran sr_opens when on_sr=$half fall=1 td=$td
 meas tran cfo_opens when on_cfo=$half fall=1 td=$td
-meas tran closes when on_s1l=$half rise=1 td=$td
-if opens = 0 | cfo_opens = 0 | closes = 0
+meas tran plates_close when on_s1l=$half rise=1 td=$td
+if sr_opens = 0 | cfo_opens = 0 | plates_close = 0
   let missing = missing + 1
 end
-let sr_s1l_min = closes - opens
-let gap = closes - cfo_opens
-if gap lt cfo_min
-  let cfo_min = gap
+let gap = plates_close - sr_opens
+if plates_close - cfo_opens lt gap
+  let gap = plates_close - cfo_opens
 end
-if gap gt cfo_max
-  let cfo_max = gap
+if gap lt break_min
+  let break_min = gap
+end
+if gap gt break_max
+  let break_max = gap
 end
 echo "progress: sampling and amplification edges measured"
+
+* Look for any other edge in the 60 ns before each freeze
+* A signal whose extremes in that window straddle mid-supply has an edge there; only then is its
+* first crossing looked up, because a measure that finds nothing fails the run.
+let k = 0
+while k lt 9
+  let freeze = freezes[k]
+  let start = freeze - 60e-9
+  set td = "$&start"
+  if k = 0
+    set others = ( pse pseb s1l s1lb sr srb pa pab dacp dacpb dacn dacnb dacz daczb cfo cfob ins insb rst rstb c1 c1b c2 c2b trkc trkcb clkc clkcb )
+  else
+    set others = ( s1e s1eb brst brstb s1l s1lb sr srb pa pab dacp dacpb dacn dacnb dacz daczb cfo cfob ins insb rst rstb c1 c1b c2 c2b trkc trkcb clkc clkcb )
+  end
+  set stop = "$&freeze"
+  foreach other $others
+    meas tran highest max v($other) from=$td to=$stop
+    meas tran lowest min v($other) from=$td to=$stop
+    if highest gt vh & lowest lt vh
+      meas tran crossing when v($other)=$half cross=1 td=$td
+      let quiet = freeze - crossing
+      if quiet lt quiet_min
+        let quiet_min = quiet
+      end
+    end
+  end
+  let k = k + 1
+end
+if quiet_min gt 60e-9
+  let quiet_min = 60e-9
+end
 
 * Check the DAC select of each cycle in mid-tick
 let expected = vector(9)
@@ -344,16 +382,18 @@ while cycle lt 9
   let cycle = cycle + 1
 end
 
-* CMFB clocks at every clock edge of the last 66 ticks
-let edge = 0
-while edge lt 66
-  let start = frame - 30 * tick + edge * tick + 30e-9
+* CMFB clocks: every falling clock edge in reset, and each phase edge of the conversion
+set ticks = ( -29.5 -28.5 -27.5 -26.5 -25.5 -24.5 -23.5 -22.5 -21.5 -20.5 -19.5 -18.5 -17.5 -16.5 -15.5
++ -14.5 -13.5 -12.5 -11.5 -10.5 -9.5 -8.5 -7.5 -6.5 -5.5 -4.5 -3.5 -2.5 -1.5 -0.5 0.5 1.5
++ 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34 36 38.5 )
+foreach t $ticks
+  let start = frame + $t * tick - 1e-9
   set td = "$&start"
   let opens = 0
   let closes = 0
-  meas tran opens when on_c1=$half fall=1 td=$td
-  meas tran closes when on_c2=$half rise=1 td=$td
-  if opens = 0 | closes = 0
+  meas tran opens when on_cmfb=$half fall=1 td=$td
+  meas tran closes when on_cmfb=$half rise=1 td=$td
+  if opens = 0 | closes = 0 | opens - start gt tick / 2
     let missing = missing + 1
   end
   let gap = closes - opens
@@ -363,23 +403,6 @@ while edge lt 66
   if gap gt cmfb_max
     let cmfb_max = gap
   end
-  let start = start + tick / 2
-  set td = "$&start"
-  let opens = 0
-  let closes = 0
-  meas tran opens when on_c2=$half fall=1 td=$td
-  meas tran closes when on_c1=$half rise=1 td=$td
-  if opens = 0 | closes = 0
-    let missing = missing + 1
-  end
-  let gap = closes - opens
-  if gap lt cmfb_min
-    let cmfb_min = gap
-  end
-  if gap gt cmfb_max
-    let cmfb_max = gap
-  end
-  let edge = edge + 1
 end
 
 * Comparator latch after tracking ends: ticks 1, 5, ..., 37
@@ -401,6 +424,18 @@ foreach t 1 5 9 13 17 21 25 29 33 37
     let clkc_max = gap
   end
 end
+
+* Comparator select leaves VIN after tracking stops in tick 1
+let start = frame + tick - 1e-9
+set td = "$&start"
+let opens = 0
+let leaves = 0
+meas tran opens when on_trkc=$half fall=1 td=$td
+meas tran leaves when v(ins)=$half fall=1 td=$td
+if opens = 0 | leaves = 0
+  let missing = missing + 1
+end
+let ins_after_track = leaves - opens
 echo "progress: clock edges measured"
 
 * Read the code of the frame
@@ -418,28 +453,25 @@ end
 
 echo "dac_select_errors = $&dac_errors"
 echo "frame_code = $&code"
-let value = lead_min * 1e9
-echo "early_lead_min_ns = $&value"
-let value = lead_max * 1e9
-echo "early_lead_max_ns = $&value"
-let value = pa_min * 1e9
-echo "pa_gap_min_ns = $&value"
-let value = pa_max * 1e9
-echo "pa_gap_max_ns = $&value"
-let value = dac_min * 1e9
-echo "dac_gap_min_ns = $&value"
-let value = dac_max * 1e9
-echo "dac_gap_max_ns = $&value"
-let value = pse_pa_min * 1e9
-echo "pse_pa_gap_min_ns = $&value"
-let value = cfo_min * 1e9
-echo "cfo_gap_min_ns = $&value"
-let value = cfo_max * 1e9
-echo "cfo_gap_max_ns = $&value"
-let value = sr_s1l_min * 1e9
-echo "sr_s1l_gap_ns = $&value"
-let value = ins_gap * 1e9
-echo "ins_after_s1l_ns = $&value"
+echo "misordered_edges = $&misordered"
+let value = plates_min * 1e9
+echo "freeze_to_plates_ns = $&value"
+let value = bridge_skew * 1e9
+echo "bridge_skew_ns = $&value"
+let value = chain_min * 1e9
+echo "chain_step_min_ns = $&value"
+let value = close_min * 1e9
+echo "freeze_to_close_min_ns = $&value"
+let value = close_max * 1e9
+echo "freeze_to_close_max_ns = $&value"
+let value = break_min * 1e9
+echo "break_min_ns = $&value"
+let value = break_max * 1e9
+echo "break_max_ns = $&value"
+let value = quiet_min * 1e9
+echo "quiet_before_freeze_ns = $&value"
+let value = ins_after_track * 1e9
+echo "ins_after_track_ns = $&value"
 let value = cmfb_min * 1e9
 echo "cmfb_gap_min_ns = $&value"
 let value = cmfb_max * 1e9
@@ -470,9 +502,14 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   if value gt ron_worst
     let ron_worst = value
   end
+  if $k = 4
+    let ron_input = value
+  end
 end
 
-* Time constant with the 1 pF of the sampling capacitor
+* Input time constant: bottom-plate switch into 1 pF, plus the 100 ohm source into Cs and Cf
+let tau = ron_input * 1 + 0.1 * 2
+echo "input_tau_ns = $&tau"
 echo "missing_edges = $&missing"
 echo "ron_c_max_ns = $&ron_worst"
 .endc

@@ -49,18 +49,20 @@ module sequencer (
             samp        <= 1'b0;
             s1          <= 1'b1;
             strobe_tick <= 1'b0;
+            trk         <= 1'b1;
             eoc         <= 1'b0;
         end else begin
             amp         <= (next_tick >= 2) && (next_tick <= 35) && next_tick[1];
             samp        <= (next_tick >= 4) && (next_tick <= 37) && !next_tick[1];
             s1          <= (next_tick >= OUTPUT_TICK) || (next_tick <= 1);
             strobe_tick <= (next_tick <= 37) && (next_tick[1:0] == 2'd1);
+            trk         <= (next_tick >= 40) || (next_tick[1:0] == 2'd0);
             eoc         <= (next_tick == OUTPUT_TICK);
         end
 
-    // Time the comparator clocks on the falling clock edge
-    // The strobe ends in mid-tick and tracking resumes in mid-tick of the next one, 62.5 ns
-    // either side of a sampling edge, to keep comparator edges out of the 50 ns before it.
+    // End the strobe in mid-tick
+    // The strobe ends 62.5 ns before a sampling edge, to keep comparator edges out of the 50 ns
+    // before it. Tracking resumes with the next sampling phase, so amplification stays quiet.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
             strobe_done <= 1'b0;
@@ -68,7 +70,6 @@ module sequencer (
             strobe_done <= strobe_tick;
 
     assign strobe = strobe_tick && !strobe_done;
-    assign trk    = !(strobe_tick || strobe_done);
 
     // Synchronise TEST and hold it for the frame
     always_ff @(posedge clk or negedge rst_n)

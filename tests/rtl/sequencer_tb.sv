@@ -67,7 +67,7 @@ module sequencer_tb;
         s  = (t >= 4) && (t <= 37) && (t % 4 <= 1);
         o  = !a && !s;
         st = (t <= 37) && (t % 4 == 1) && !second_half;
-        tr = !(((t <= 37) && (t % 4 == 1)) || ((t <= 38) && (t % 4 == 2) && !second_half));
+        tr = (t >= 40) || (t % 4 == 0);
         e  = (t == 38);
         return {a, s, o, st, tr, e};
     endfunction
