@@ -313,15 +313,9 @@ meas tran plates_close when on_s1l=$half rise=1 td=$td
 if sr_opens = 0 | cfo_opens = 0 | plates_close = 0
   let missing = missing + 1
 end
-let gap = plates_close - sr_opens
-if plates_close - cfo_opens lt gap
-  let gap = plates_close - cfo_opens
-end
-if gap lt break_min
-  let break_min = gap
-end
-if gap gt break_max
-  let break_max = gap
+let return_gap = plates_close - sr_opens
+if plates_close - cfo_opens lt return_gap
+  let return_gap = plates_close - cfo_opens
 end
 echo "progress: sampling and amplification edges measured"
 
@@ -468,6 +462,8 @@ let value = break_min * 1e9
 echo "break_min_ns = $&value"
 let value = break_max * 1e9
 echo "break_max_ns = $&value"
+let value = return_gap * 1e9
+echo "return_to_s1_gap_ns = $&value"
 let value = quiet_min * 1e9
 echo "quiet_before_freeze_ns = $&value"
 let value = ins_after_track * 1e9
