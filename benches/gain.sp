@@ -76,9 +76,9 @@ meas tran qn find residue at=$&again2
 meas tran supply_v find v(vdd) at=$&end2
 echo "progress: both inputs amplified twice"
 
-* Print the swing of VCMI around each freeze
+* Print the swing of VCMI from the first freeze to the end of A2
 let from1 = a1 - 10n
-let to1 = a1 + 20n
+let to1 = a1 + 6*tick
 meas tran vcmi_max1 max v(xana.vcmi) from=$&from1 to=$&to1
 meas tran vcmi_min1 min v(xana.vcmi) from=$&from1 to=$&to1
 let swing = (vcmi_max1 - vcmi_min1) * 1000

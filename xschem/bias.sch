@@ -110,4 +110,4 @@ T {Decouple the input common mode} 140 990 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1070 0 0 {name=l58 sig_type=std_logic lab=vcmi}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {about 22 pF, so the top-plate switches move vcmi by well under 1 mV} 260 1140 0 0 0.2 0.2 {}
+T {about 22 pF, vcmi back within 0.5 mV of rest at each freeze} 260 1140 0 0 0.2 0.2 {}
