@@ -65,10 +65,10 @@ proc cap::stack23 {x y} {
 }
 
 # Place a kit transistor centred on x y
-proc cap::device {kind name w x y} {
+proc cap::device {kind name w l x y} {
     set x [fx $x]
     box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l 0.15 nf 1 m 1 \
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 m 1 \
         guard 0 full_metal 1
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -410,8 +410,8 @@ proc cap::trim_side {side} {
 }
 
 # Place a transistor and take its source, gate and drain to their rails
-proc cap::transistor {kind x y name w source gate drain} {
-    device $kind $name $w $x $y
+proc cap::transistor {x y name kind w l source gate drain} {
+    device $kind $name $w $l $x $y
     set direction -1
     foreach {offset net} [list -0.6 $source 0.6 $drain] {
         set edge [expr {$offset < 0 ? -0.105 : 0.105}]
@@ -460,11 +460,15 @@ proc cap::switch_side {side} {
     set nfets {}
     set pfets {}
     for {set k 0} {$k < 6} {incr k} {
-        lappend nfets [list MTs${side}${k}an 1 cs trim$k b$k] [list MTs${side}${k}bn 1 b$k trimb$k vcm]
-        lappend pfets [list MTs${side}${k}ap 2 b$k trimb$k cs] [list MTs${side}${k}bp 2 b$k trim$k vcm]
+        lappend nfets [list MTs${side}${k}an nfet_01v8_lvt 1 0.15 cs trim$k b$k] \
+            [list MTs${side}${k}bn nfet_01v8_lvt 1 0.15 b$k trimb$k vcm]
+        lappend pfets [list MTs${side}${k}ap pfet_01v8_lvt 2 0.35 b$k trimb$k cs] \
+            [list MTs${side}${k}bp pfet_01v8_lvt 2 0.35 b$k trim$k vcm]
     }
-    lappend nfets [list MRs${side}n 0.42 vcmi rst tbs] [list MRf${side}n 0.42 vcmi rst tbf]
-    lappend pfets [list MRs${side}p 0.42 vcmi rstb tbs] [list MRf${side}p 0.42 vcmi rstb tbf]
+    lappend nfets [list MRs${side}n nfet_01v8 0.42 0.15 vcmi rst tbs] \
+        [list MRf${side}n nfet_01v8 0.42 0.15 vcmi rst tbf]
+    lappend pfets [list MRs${side}p pfet_01v8 0.42 0.15 vcmi rstb tbs] \
+        [list MRf${side}p pfet_01v8 0.42 0.15 vcmi rstb tbf]
     set x [device_row nfet $device_x $nfets]
     device_row pfet [expr {$x + 2.0}] $pfets
 }
@@ -474,7 +478,7 @@ proc cap::device_row {kind first devices} {
     constants
     set x $first
     foreach device $devices {
-        transistor $kind $x $row_y {*}$device
+        transistor $x $row_y {*}$device
         set x [expr {$x + $device_pitch}]
     }
     set last [expr {$x - $device_pitch}]
@@ -488,8 +492,8 @@ proc cap::inverters {} {
     set nfets {}
     set pfets {}
     for {set k 0} {$k < 6} {incr k} {
-        lappend nfets [list MI${k}n 0.5 vss trim$k trimb$k]
-        lappend pfets [list MI${k}p 1 vdd trim$k trimb$k]
+        lappend nfets [list MI${k}n nfet_01v8 0.5 0.15 vss trim$k trimb$k]
+        lappend pfets [list MI${k}p pfet_01v8 1 0.15 vdd trim$k trimb$k]
     }
     set x [device_row nfet [expr {$mirror_x - 11 * $device_pitch / 2.0 - 1.0}] $nfets]
     device_row pfet [expr {$x + 2.0}] $pfets
