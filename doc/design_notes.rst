@@ -152,6 +152,50 @@ Gain at the centre code (open)
    0.025 %, so the trim procedure, which is not built yet, will choose a code about two
    steps above the centre.
 
+Sampling sequence
+-----------------
+
+Non-overlap under 2 ns
+   With gates alone, the S-to-A and A-to-S chains gave 0.07 to 0.46 ns between a switch opening
+   and the next one closing. A single RC step started by the previous group's gate (pse_late,
+   pab_late) now gives 2.2 to 3.8 ns over the corners, and the freeze leads the bottom plates
+   by 2.75 ns at ff_hot and 4.5 ns at ss_cold (phases bench).
+
+Kicks late in the amplification phase
+   CMFB clocks toggling at mid-tick, and the comparators resuming their tracking during A, left
+   tails in the A1 residue at ss_cold. In conversion the CMFB clocks now follow the
+   amplification phase, so each of their edges comes after a freeze inside the ordered chain,
+   and the comparators track only in sampling phases and in idle. Their strobe ends in
+   mid-tick, 62.5 ns before the freeze, from a falling-edge flop of the sequencer.
+
+Phases bench refused by the sign-off
+   The search for the quiet window before a freeze let a measure find nothing, which the
+   sign-off refuses. A crossing is now looked up only where the window's extremes straddle
+   mid-supply.
+
+Trim switches in their dead zone
+   With standard-threshold trim switches the residue at ss_cold still moved at the end of the
+   250 ns amplification phase with a time constant of about 70 ns, worth about -0.025 % of
+   gain, because near vcm both devices of each gate are nearly off at 1.62 V and -40 C. The 48
+   trim switches are now low-threshold devices (NMOS 1/0.15, PMOS 2/0.35). On the extracted
+   core the ss_cold gain at code 100000 moved from -0.054 % to within 0.002 % of 2, and the
+   recirculating gain from -0.127 % to -0.021 % (gain bench, signoff sim runs before and after
+   the change).
+
+VCMI swing (open)
+   The bias block holds about 22 pF of MIM on VCMI. The charge that pse returns at each A-to-S
+   edge still moves VCMI by 3.2 to 4.0 mV on the extracted core (vcmi_swing_mv of the gain
+   bench), over the 1 mV that the plan allows, because Cs comes back from A with its top plate
+   about 10 mV off VCMI when the output common mode sits 23 mV low at ss_cold. VCMI is back
+   within 0.45 mV by each freeze on the schematic. Meeting 1 mV needs about 60 pF or a smaller
+   common-mode error in the core.
+
+Convert codes on the edge of a bin
+   At tt and ff_hot the convert bench reads 1 LSB on its two extreme inputs (code 4 for 5 and
+   1019 for 1018). The inputs sit at code centres of the nominal 0.8 V reference, but the pins
+   see 0.79934 V behind the bench's 20 ohm sources, which leaves those two inputs 0.08 LSB from
+   a code boundary, and each digit-2 cycle leaves about 0.75 mV. The row allows 1 LSB and is met.
+
 Layout of the MDAC core
 -----------------------
 
