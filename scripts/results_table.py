@@ -36,55 +36,70 @@ def met(row, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="spec/values.csv of the run")
-    parser.add_argument("--run", required=True, help="the command that made the run")
-    args = parser.parse_args(argv)
-
-    values = pathlib.Path(args.values)
-    if not values.exists():
-        print(f"results_table: no {values}", file=sys.stderr)
-        return 1
+def read_values(values):
+    """{row: {corner: (value, netlist)}} of a run's spec/values.csv."""
     measured = {}
     with values.open() as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split(",")[0].split("/")[0]
             measured.setdefault(entry["row"], {})[corner] = (float(entry["value"]), entry["netlist"])
+    return measured
 
-    rows = tomllib.loads((ROOT / "signoff" / "adc.limits.toml").read_text())["spec"]
-    day = datetime.date.fromtimestamp(values.stat().st_mtime).isoformat()
 
-    # Build the table, one line a row of the specification
-    lines = [START, "",
-             f"Figures from `{args.run}` on {day} (its spec/values.csv). "
-             "A blank cell was not measured; signoff/pending says why.", "",
-             "| Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |", "|---|---|---|---|---|---|---|"]
-    for row in rows:
-        found = measured.get(row["name"], {})
-        cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in CORNERS]
-        netlists = sorted({netlist for _, netlist in found.values() if netlist})
-        status = ("yes" if all(met(row, value) for value, _ in found.values()) else "no") if found else "not measured"
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(netlists)} | {status} |")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", nargs="+", help="spec/values.csv of each run, build/signoff/NAME/spec/values.csv")
+    parser.add_argument("--run", required=True, help="the command that made the runs")
+    args = parser.parse_args(argv)
 
-    # List every figure the bench runs printed
-    lines += ["", "Every figure that the bench runs of the same sign-off run printed (comparator: its first mismatch sample):", "",
-              "| Bench | Corner | Figures |", "|---|---|---|"]
-    folder = values.parent
-    for run in RUNS:
-        texts = [path.read_text(errors="replace") for path in (folder / run).glob("*.log")]
-        if not texts:
-            print(f"results_table: no logs in {folder / run}", file=sys.stderr)
+    lines = [START, ""]
+    seconds = 0.0
+    for values in map(pathlib.Path, args.values):
+        if not values.exists():
+            print(f"results_table: no {values}", file=sys.stderr)
             return 1
-        figures = [f"{name} = {float(value):.4g}" for text in texts for name, value in FIGURE.findall(text)]
-        bench, corner = run.split("/")
-        lines.append(f"| {bench} | {corner.replace('_sample_1', ', sample 1')} | {', '.join(figures)} |")
+        name = values.parent.parent.name
+        measured = read_values(values)
+        rows = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())["spec"]
+        day = datetime.date.fromtimestamp(values.stat().st_mtime).isoformat()
+        report = json.loads((values.parent.parent / "report.json").read_text())
+        seconds += sum(check.get("seconds") or 0 for check in report["checks"].values())
 
-    # Give the run's time from its own report
-    report = json.loads((folder.parent / "report.json").read_text())
-    seconds = sum(check.get("seconds") or 0 for check in report["checks"].values())
-    lines += ["", f"Its checks took {seconds / 60:.1f} minutes on a machine of {os.cpu_count()} cores.", "", END]
+        # Build the table, one line a row of the specification
+        lines += [f"Figures of `{args.run}` on signoff/{name}.toml, {day} (its spec/values.csv). "
+                  "A blank cell was not measured; signoff/pending says why.", "",
+                  "| Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |", "|---|---|---|---|---|---|---|"]
+        for row in rows:
+            found = measured.get(row["name"], {})
+            cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in CORNERS]
+            netlists = sorted({netlist for _, netlist in found.values() if netlist})
+            status = ("yes" if all(met(row, value) for value, _ in found.values()) else "no") if found else "not measured"
+            title = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            lines.append(f"| {title} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(netlists)} | {status} |")
+        checks = ", ".join(f"{check} {entry['status']}" for check, entry in report["checks"].items()
+                           if check in ("drc", "lvs", "pex"))
+        if checks:
+            lines += ["", f"Layout checks of the same run: {checks}."]
+        lines.append("")
+
+        # List every figure the bench runs printed
+        if name != "adc":
+            continue
+        lines += ["Every figure that the bench runs of the same sign-off run printed (comparator: its first mismatch sample):", "",
+                  "| Bench | Corner | Figures |", "|---|---|---|"]
+        folder = values.parent
+        for run in RUNS:
+            texts = [path.read_text(errors="replace") for path in (folder / run).glob("*.log")]
+            if not texts:
+                print(f"results_table: no logs in {folder / run}", file=sys.stderr)
+                return 1
+            figures = [f"{name} = {float(value):.4g}" for text in texts for name, value in FIGURE.findall(text)]
+            bench, corner = run.split("/")
+            lines.append(f"| {bench} | {corner.replace('_sample_1', ', sample 1')} | {', '.join(figures)} |")
+        lines.append("")
+
+    # Give the runs' time from their own reports
+    lines += [f"Their checks took {seconds / 60:.1f} minutes on a machine of {os.cpu_count()} cores.", "", END]
 
     readme = ROOT / "README.md"
     text = readme.read_text()
@@ -94,7 +109,7 @@ def main(argv=None):
     head, rest = text.split(START, 1)
     tail = rest.split(END, 1)[1]
     readme.write_text(head + "\n".join(lines) + tail)
-    print(f"results_table: {len(rows)} rows written from {values}")
+    print(f"results_table: rows of {len(args.values)} runs written")
     return 0
 
 
