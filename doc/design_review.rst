@@ -109,3 +109,90 @@ test or run in this project that covers the fix, or says that it is still pendin
      - minor
      - TEST is synchronised and latched at tick 0 of each frame.
      - sequencer; the RTL self-check. The logic bench toggling TEST at every tick is pending.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit converted at every corner on the schematic, with a first-cycle gain
+error of 0.099 % at ff_hot. Its netlists and the plate waveforms of the gain bench at ff_hot
+were read, two trial runs were made on copies of the benches, and the changed sampling
+sequence was read again. A separate review of the plan found the coupling case listed last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In the gain bench at ff_hot the Cs top plate, the resets, vg and the bottom plates
+       opened at 0.69, 0.78, 0.83 and 1.73 ns after the amplification edge, and an
+       undecoupled VCMI moved by +12 and -40 mV. Cf held 175.38 mV for 175.00 mV, a 0.1 %
+       gain error.
+     - blocks gain error
+     - One freeze, the vg switch, with Cs joined to vg through S1. The bridge resets open on
+       the same edge, the bottom plates at least 2 ns later, then the OTA reset, then the DAC
+       and Cf switches, each group started by the previous group's gate. VCMI has 22 pF of
+       MIM. The input network's time constant is 2.2 ns at ss_cold.
+     - gain bench at every corner on the extracted core; phases bench; skew runs (make skew).
+   * - G2
+     - Every deck set vdd and vref after the corner's parameters, so a copy of the ff_hot gain
+       deck ran at 1.8 V.
+     - hides a miss
+     - Decks take vdd and vref from the run alone.
+     - supply_v, read from the supply node, in every bench's figures at every corner.
+   * - G3
+     - 1 fF from vg to a Cs bottom plate adds to Cs in A1 and subtracts in each resampling, so
+       after trim the first-cycle gain is 0.1 % off, and 1 fF from vg to an output costs
+       0.05 %.
+     - blocks gain error on the extracted core
+     - Grounded shields between the top-plate buses and between the columns. The top plates
+       leave the array to the north and the bottom plates to the south, and the outputs run
+       about 90 µm from vg.
+     - make couplings on the extracted core; gain bench on the extracted core.
+   * - G4
+     - A Cs-to-VCMI switch that stayed closed through S1 would tie vg to VCMI after the vg
+       switch opened, so the input gates would take the sample.
+     - blocks gain error
+     - The Cs-to-VCMI switch is open through S1 and A and breaks before the Cs-to-vg switch
+       makes.
+     - phases bench (edge order); skew runs.
+   * - G5
+     - One ordered chain for every S-to-A edge would make the Cs-to-output switch the sampling
+       switch in S2 to S9, about 0.25 % of the residue, unseen by the first-cycle gain.
+     - costs yield and model agreement
+     - Each later S-to-A edge freezes at the Cs-to-VCMI opening, then opens the Cs-to-output
+       switch, then closes the Cs-to-vg and DAC switches.
+     - recirculating gain of the gain bench; skew runs.
+   * - G6
+     - At ff the freeze and the bottom plates were 0.9 ns apart, so a 1 ns skew reverses
+       them, and a DAC switch closing before the bridge resets released would dump trim
+       charge into VCMI.
+     - fails the skew check
+     - At least 2 ns from the freeze to the bottom plates at every corner (2.75 ns at
+       ff_hot), closing edges after the last release.
+     - phases bench at every corner; skew runs.
+   * - G7
+     - The comparator input select switched on the freeze edge and could open 0.5 ns before
+       it, a signal-dependent charge of about 0.03 % of gain.
+     - costs margin
+     - The select leaves VIN in tick 1 once the comparators stop tracking, and no edge falls
+       within the 50 ns before a freeze (57 ns at ss_cold).
+     - phases bench; skew runs.
+   * - G8
+     - "Loaded by its own Cs" could be read as the hold configuration, about 46 degrees by
+       design.
+     - blocks core phase margin
+     - The row takes the amplification configuration, Cf from the output to vg and Cs from vg
+       to a DAC level.
+     - core bench of signoff/mdac_core.toml, on the extracted core.
+   * - C1
+     - Coupling c from vg to a Cs bottom plate gives a first-cycle gain of 2 + d + g and a
+       recirculating gain of 2 + d - g (g = c/Cf), so a trim that nulls the recirculating
+       error leaves 2g in the first cycle: 0.1 % for 1 fF.
+     - blocks gain error
+     - As G3.
+     - As G3.
