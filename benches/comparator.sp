@@ -42,8 +42,9 @@ xload2 qtopb vdd 0 gate_load
 xload3 qbottom vdd 0 gate_load
 xload4 qbottomb vdd 0 gate_load
 
-* start both latches low so a rising q marks a fresh decision
-.nodeset v(qtop)=0 v(qtopb)={vdd} v(qbottom)=0 v(qbottomb)={vdd}
+* Hold both latches low at the start, so a rising q marks a fresh decision. A nodeset
+* is not enough: the operating point settles on the latch's metastable point.
+.ic v(qtop)=0 v(qtopb)={vdd} v(qbottom)=0 v(qbottomb)={vdd}
 
 .csparam supply={vdd} quarter={vref/4}
 
