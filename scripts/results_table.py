@@ -79,7 +79,9 @@ def main(argv=None):
         checks = ", ".join(f"{check} {entry['status']}" for check, entry in report["checks"].items()
                            if check in ("drc", "lvs", "pex"))
         if checks:
-            lines += ["", f"Layout checks of the same run: {checks}."]
+            areas = ", ".join(f"{key.split('.')[0]} {value:,.0f} µm²" for key, value in report["figures"].items()
+                              if key.endswith(".area_um2"))
+            lines += ["", f"Layout checks of the same run: {checks}. Areas: {areas}."]
         lines.append("")
 
         # List every figure the bench runs printed
