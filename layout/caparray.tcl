@@ -107,7 +107,8 @@ namespace eval cap {
     variable track_vcm [expr {$trim_x + 26.8}]
     variable track_csap [expr {$trim_x + 28.5}]
     variable track_csbp [expr {$trim_x + 30.0}]
-    variable track_tbf [expr {$trim_x - 9.0}]
+    variable track_tbf [expr {$trim_x - 10.0}]
+    variable shield_tbf [expr {$trim_x - 9.0}]
     variable bridge_cs_x [expr {$trim_x + 16.965}]
     variable bridge_cf_x [expr {$trim_x + 23.6 - 16.965}]
 
@@ -116,10 +117,10 @@ namespace eval cap {
     variable rail_side_east -7.5
     variable row_y -33.0
     variable rails {
-        vdd rstb rst vcmi vcm cs tbs tbf b0 b1 b2 b3 b4 b5
+        vdd rstb rst vcmi vcm cs tbs guard_tbs tbf guard_b0 b0 b1 b2 b3 b4 b5
         trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vss
     }
-    variable side_rails {cs tbs tbf b0 b1 b2 b3 b4 b5}
+    variable side_rails {cs tbs guard_tbs tbf guard_b0 b0 b1 b2 b3 b4 b5}
     variable device_x -58.0
     variable device_pitch 1.75
 }
@@ -387,6 +388,13 @@ proc cap::trim_side {side} {
     track $track_tbf [expr {[rail_y tbf] - 0.3}] [expr {$y + 0.4}]
     via3 $track_tbf [rail_y tbf] 0.36 0.36
 
+    # Guard the Cf bridge track and rail with grounded lines.
+    # Bit 0's track and rail otherwise run next to them and couple about 8.7 fF into the Cf bridge node, which skews the trim steps.
+    rect m4 [expr {$shield_tbf - 0.2}] [expr {[rail_y vss] - 0.3}] [expr {$shield_tbf + 0.2}] [expr {$y - 0.7}]
+    foreach net {vss guard_tbs guard_b0} {
+        via3 $shield_tbf [rail_y $net] 0.36 0.36
+    }
+
     # Drop the summing node to the Cf bridge
     set y [dict get $bus_north vg$side]
     rect m4 [expr {$bridge_cf_x - 0.5}] [expr {$cf_trim_y + 27.5}] [expr {$bridge_cf_x + 0.5}] [expr {$y + 0.5}]
@@ -471,6 +479,10 @@ proc cap::switch_side {side} {
         [list MRf${side}p pfet_01v8 0.42 0.15 vcmi rstb tbf]
     set x [device_row nfet $device_x $nfets]
     device_row pfet [expr {$x + 2.0}] $pfets
+
+    # Drop a grounded line between the rows.
+    # The last nfet's tbf lead otherwise runs beside the first pfet's bit 0 lead down to the rails.
+    stub [expr {$x + 0.15}] [expr {$row_y + 1.0}] vss
 }
 
 # Place a row of one kind with its tap strip and return the next free x
