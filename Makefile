@@ -67,9 +67,14 @@ layout:
 		test -s build/layout/$$cell.gds || { grep -i error build/layout/magic.log; echo "no build/layout/$$cell.gds"; exit 1; }; \
 	done
 
+# Cs trim and Cs bottom plates against the summing node and the Cf bridge
+SUMMING_PAIRS := $(foreach side,p n,$(foreach net,$(addprefix xarray_bs$(side),0 1 2 3 4 5) csb$(side),\
+	$(net):vg$(side) $(net):xarray_tbf$(side)))
+
 couplings:
 	signoff extract signoff/mdac_core.toml mdac_core
 	/usr/bin/python3 scripts/couplings.py build/extracted/mdac_core.spice
+	/usr/bin/python3 scripts/couplings.py build/extracted/mdac_core.spice $(SUMMING_PAIRS)
 
 # Render the drawn core for the documentation
 layout-png:
