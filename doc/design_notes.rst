@@ -239,6 +239,19 @@ High-resistance marker lost on a second write
    generic poly resistors and LVS failed. layout/mdac_core.tcl reads the leaf GDS files back as
    read-only cells, which are copied unchanged.
 
+Trim bit 0 coupled to the Cf bridge
+   On the first extracted core the trim was not monotonic: at tt the first-cycle gain stepped
+   by about two codes at each change of bit 0 and not at all from code 011111 to 100000, while
+   the recirculating gain did the reverse (gain bench at codes 30 to 33). The extraction gave
+   8.66 fF from bit 0's bottom plate to the bridge node of the Cf copy, which reaches the
+   summing node through the Cf bridge capacitor. The Cf bridge track ran 0.4 µm from bit 0's
+   track for about 40 µm, its metal3 rail sat 0.5 µm from the bit 0 rail for 53 µm, and the
+   two switch leads ran side by side. The track moved 1 µm away behind a grounded metal4 line,
+   grounded guard rails now flank the bridge rail, and a grounded metal2 line separates the
+   switch rows. The coupling is now 0.23 fF, make couplings prints every trim bottom plate
+   against vg and the Cf bridge, and the first-cycle gain steps evenly by about 0.0005 a code
+   (1.9993, 1.9998, 2.0003 and 2.0008 at codes 30 to 33, gain bench at tt).
+
 Pin lookup
    Magic's findlabel returned the previous box unless the cell was selected first, so every pin
    read the same place and the OTA was placed on top of the array. Each lookup now selects the
