@@ -66,9 +66,10 @@ def edges(waveforms, instants):
     return found
 
 
-def nearest(waveforms, members, boundary, instants):
+def nearest(waveforms, members, boundary, instants, direction=0):
     """The other gate net whose crossing lies nearest to an edge at the first input's boundary,
-    and how far away it lies. A net's own complement does not count."""
+    and how far away it lies: on either side, or only later (direction 1) or earlier (-1).
+    A net's own complement does not count."""
     net = next(iter(members))
     time = waveforms[net][members[net][0]][0]
     best = ("none", float("inf"))
@@ -76,9 +77,16 @@ def nearest(waveforms, members, boundary, instants):
         if other in members:
             continue
         for when, _ in waves:
+            if direction * (when - time) < 0 or when == time and direction:
+                continue
             if abs(when - instants[boundary]) <= sum(WINDOW) and abs(when - time) < best[1]:
                 best = (other, abs(when - time))
     return best
+
+
+def within_order(shift, gap):
+    """The move of an edge, at most SHIFT, that stops short of the next edge in its direction."""
+    return (1 if shift > 0 else -1) * min(abs(shift), max(gap - EDGE, 0.0))
 
 
 def pwl(waves, supply, moves, high):
@@ -161,11 +169,12 @@ def main(argv=None):
         for (net, boundary, sense), members in sorted(edges(waveforms, instants).items()):
             if (net, boundary, sense) in freezes:
                 continue
-            gap = nearest(waveforms, members, boundary, instants)
-            for shift in (SHIFT, -SHIFT):
+            for direction in (1, -1):
+                neighbour, gap = nearest(waveforms, members, boundary, instants, direction)
+                shift = within_order(direction * SHIFT, gap)
                 moves = {member: {k: shift for k in indices} for member, indices in members.items()}
-                cases.append((f"{net} {'rise' if sense > 0 else 'fall'} at boundary {boundary} {shift * 1e9:+.0f} ns "
-                              f"(next edge {gap[1] * 1e9:.2f} ns away, {gap[0]})", moves))
+                cases.append((f"{net} {'rise' if sense > 0 else 'fall'} at boundary {boundary} {shift * 1e9:+.2f} ns "
+                              f"(next edge {gap * 1e9:.2f} ns away, {neighbour})", moves))
         print(f"skew: {len(cases)} moved edges", flush=True)
         with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
             futures = [pool.submit(run, drive_deck(deck, waveforms, starts, supply, moves), folder / f"case_{k:03d}")

@@ -76,3 +76,17 @@ def test_phase_outputs_without_directions_fail(tmp_path):
 def test_deck_without_the_phase_generator_fails():
     with pytest.raises(MeasureError):
         skew.drive_deck("title\nxana a b adc_analog\n.end\n", {}, {}, 1.8, {})
+
+
+def test_nearest_edge_in_one_direction():
+    instants = [100e-9, 350e-9, 600e-9, 1100e-9, 1350e-9, 1600e-9]
+    waveforms = {"pa": [(351e-9, -1)], "pab": [(351e-9, 1)], "pse": [(353.5e-9, 1)], "trkc": [(350.2e-9, 1)]}
+    members = {"pa": [0], "pab": [0]}
+    assert skew.nearest(waveforms, members, 1, instants, 1) == ("pse", pytest.approx(2.5e-9))
+    assert skew.nearest(waveforms, members, 1, instants, -1) == ("trkc", pytest.approx(0.8e-9))
+
+
+@pytest.mark.parametrize("shift, gap, moved", [(1e-9, 5e-9, 1e-9), (-1e-9, 5e-9, -1e-9), (1e-9, 0.5e-9, 0.3e-9),
+                                               (-1e-9, 0.7e-9, -0.5e-9), (1e-9, 0.1e-9, 0.0)])
+def test_moves_stop_short_of_the_next_edge(shift, gap, moved):
+    assert skew.within_order(shift, gap) == pytest.approx(moved)
