@@ -196,3 +196,52 @@ sequence was read again. A separate review of the plan found the coupling case l
      - blocks gain error
      - As G3.
      - As G3.
+
+Review of the changed sequence
+------------------------------
+
+The built sequence departs from the plan in three points: the comparators track only in the
+first tick of each sampling phase and in idle, their strobe ends in mid-tick, and in a
+conversion the CMFB clocks change only with the amplification phase. A reviewer who had no part
+in the change read the specification, the plan and the netlists, and ran the gain bench with
+extra probes and with the comparator tracking moved 1.5 ns early.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At each A-to-S edge the comparators' return to tracking was not ordered after the
+       opening of the Cs-to-vg switch (pa), only 0.1 to 0.2 ns later by gate depth. With the
+       tracking 1.5 ns early the recirculating gain read 1.9841 at ss_cold and 1.949 at
+       ff_hot.
+     - hides a miss of the gain error
+     - The comparators' track clock is now trk AND (pab OR s1e), so at each A-to-S edge it
+       follows pa's opening by a gate.
+     - phases bench (edge order); skew runs, which move the track edge.
+   * - V2
+     - The output common mode sits 16 to 32 mV below VCM over a frame at ss_cold, against
+       the CMFB's 10 mV budget, and it is the cause of the VCMI swing.
+     - costs margin
+     - None yet. The sense capacitors could be preset to VCM minus vbp in reset, or the loop
+       left running through idle.
+     - Open, listed in signoff/pending.
+   * - V3
+     - The strobe and, in S1, the CMFB clocks end on the falling clock edge, 62.5 ns before a
+       freeze, so a clock duty cycle above about 59 % breaks the 50 ns quiet window.
+     - minor
+     - The datasheet will state a duty cycle of 40 to 59 %.
+     - Open with the datasheet, listed in signoff/pending.
+   * - V4
+     - At the return to S1 the Cs-to-output and Cf-to-output switches open only 0.25 ns
+       before the input switches close at ff, so an overlap would join the output holding
+       r(9) to VIN for a moment.
+     - minor
+     - None. The conversion is over by then, and the only effect is a kick of about 15 fC on
+       VIN.
+     - phases bench (return-to-S1 break).
