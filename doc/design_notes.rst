@@ -66,6 +66,13 @@ Tap recovery (open)
    by 3 to 4 mV. The shift is the same in every sample and the redundancy of ±200 mV covers
    it.
 
+Metastable latches at the start of the comparator bench
+   At the crossing ff, 1.98 V, -40 C the comparator bench stopped with "no decision": both
+   latch outputs started at 0.89 V, because the operating point settles on the latch's
+   metastable point and a nodeset does not move it, and there the end of tracking tipped the
+   latch 10 ns before the strobe. The bench now holds the latches low by an initial condition,
+   and the same corner reads a decision time of 0.72 ns (make crossings).
+
 Sequencer, phase generator and switches
 ---------------------------------------
 
