@@ -66,21 +66,34 @@ def edges(waveforms, instants):
     return found
 
 
-def nearest(waveforms, members, boundary, instants, direction=0):
-    """The other gate net whose crossing lies nearest to an edge at the first input's boundary,
-    and how far away it lies: on either side, or only later (direction 1) or earlier (-1).
-    A net's own complement does not count."""
-    net = next(iter(members))
-    time = waveforms[net][members[net][0]][0]
+# Ordered switch groups at each boundary: S1 to A1, A to S, S to A. An edge may move up to
+# the nearest edge of the group before or after its own. Other edges may not cross the freeze.
+ORDER = {
+    0: [["s1e", "brst"], ["s1l"], ["rst"], ["dacp", "dacn", "dacz", "cfo"]],
+    1: [["pa", "dacp", "dacn", "dacz"], ["pse", "trkc"], ["sr"]],
+    2: [["pse"], ["sr"], ["pa", "dacp", "dacn", "dacz"]],
+}
+FREEZE = {0: "s1e", 2: "pse"}
+
+
+def limits(waveforms, net, boundary, instants, time, direction):
+    """The nearest edge that an edge of NET may not pass when it moves in DIRECTION, and how
+    far away it lies, among the first input's crossings near the boundary."""
+    groups = ORDER[boundary]
+    index = next((k for k, group in enumerate(groups) if net in group), None)
+    if index is None:
+        fence = [FREEZE[boundary]] if boundary in FREEZE else []
+    else:
+        neighbour = index + direction
+        fence = groups[neighbour] if 0 <= neighbour < len(groups) else []
     best = ("none", float("inf"))
-    for other, waves in waveforms.items():
-        if other in members:
-            continue
-        for when, _ in waves:
-            if direction * (when - time) < 0 or when == time and direction:
-                continue
-            if abs(when - instants[boundary]) <= sum(WINDOW) and abs(when - time) < best[1]:
-                best = (other, abs(when - time))
+    for other in fence:
+        for name in (other, other + "b"):
+            for when, _ in waveforms.get(name, []):
+                if direction * (when - time) <= 0 or abs(when - instants[boundary]) > sum(WINDOW):
+                    continue
+                if abs(when - time) < best[1]:
+                    best = (name, abs(when - time))
     return best
 
 
@@ -169,8 +182,10 @@ def main(argv=None):
         for (net, boundary, sense), members in sorted(edges(waveforms, instants).items()):
             if (net, boundary, sense) in freezes:
                 continue
+            first = net if net in members else next(iter(members))
+            time = waveforms[first][members[first][0]][0]
             for direction in (1, -1):
-                neighbour, gap = nearest(waveforms, members, boundary, instants, direction)
+                neighbour, gap = limits(waveforms, net, boundary, instants, time, direction)
                 shift = within_order(direction * SHIFT, gap)
                 moves = {member: {k: shift for k in indices} for member, indices in members.items()}
                 cases.append((f"{net} {'rise' if sense > 0 else 'fall'} at boundary {boundary} {shift * 1e9:+.2f} ns "

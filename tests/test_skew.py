@@ -54,12 +54,6 @@ def test_edges_join_a_net_and_its_complement():
     assert ("c1", 0, 1) not in found
 
 
-def test_nearest_edge_skips_the_complement():
-    instants = [100e-9, 350e-9, 600e-9, 1100e-9, 1350e-9, 1600e-9]
-    waveforms = {"pa": [(351e-9, -1)], "pab": [(351e-9, 1)], "pse": [(353.5e-9, 1)], "sr": [(356e-9, 1)]}
-    assert skew.nearest(waveforms, {"pa": [0], "pab": [0]}, 1, instants) == ("pse", pytest.approx(2.5e-9))
-
-
 def test_phase_outputs_from_a_netlist(tmp_path):
     path = tmp_path / "phasegen.spice"
     path.write_text(".subckt phasegen clk pse pseb vdd vss\n*.PININFO clk:I pse:O\n*+ pseb:O vdd:B vss:B\n.ends\n")
@@ -78,12 +72,23 @@ def test_deck_without_the_phase_generator_fails():
         skew.drive_deck("title\nxana a b adc_analog\n.end\n", {}, {}, 1.8, {})
 
 
-def test_nearest_edge_in_one_direction():
+def test_limits_follow_the_ordered_groups():
     instants = [100e-9, 350e-9, 600e-9, 1100e-9, 1350e-9, 1600e-9]
-    waveforms = {"pa": [(351e-9, -1)], "pab": [(351e-9, 1)], "pse": [(353.5e-9, 1)], "trkc": [(350.2e-9, 1)]}
-    members = {"pa": [0], "pab": [0]}
-    assert skew.nearest(waveforms, members, 1, instants, 1) == ("pse", pytest.approx(2.5e-9))
-    assert skew.nearest(waveforms, members, 1, instants, -1) == ("trkc", pytest.approx(0.8e-9))
+    waveforms = {"pa": [(351e-9, -1)], "pab": [(351e-9, 1)], "dacz": [(351.1e-9, -1)], "pse": [(353.5e-9, 1)],
+                 "sr": [(354.3e-9, 1)], "c2": [(351.5e-9, 1)]}
+    # pse may move back to pa's opening and on to sr's closing, but not past them
+    assert skew.limits(waveforms, "pse", 1, instants, 353.5e-9, -1) == ("dacz", pytest.approx(2.4e-9))
+    assert skew.limits(waveforms, "pse", 1, instants, 353.5e-9, 1) == ("sr", pytest.approx(0.8e-9))
+    # an edge of its own group, such as dacz beside pa, does not stop pa
+    assert skew.limits(waveforms, "pa", 1, instants, 351e-9, 1) == ("pse", pytest.approx(2.5e-9))
+    assert skew.limits(waveforms, "pa", 1, instants, 351e-9, -1) == ("none", float("inf"))
+
+
+def test_free_edges_stop_at_the_freeze():
+    instants = [100e-9, 350e-9, 600e-9, 1100e-9, 1350e-9, 1600e-9]
+    waveforms = {"pse": [(600.7e-9, -1)], "c1": [(601.5e-9, 1)]}
+    assert skew.limits(waveforms, "c1", 2, instants, 601.5e-9, -1) == ("pse", pytest.approx(0.8e-9))
+    assert skew.limits(waveforms, "c1", 2, instants, 601.5e-9, 1) == ("none", float("inf"))
 
 
 @pytest.mark.parametrize("shift, gap, moved", [(1e-9, 5e-9, 1e-9), (-1e-9, 5e-9, -1e-9), (1e-9, 0.5e-9, 0.3e-9),
