@@ -122,7 +122,7 @@ Simulation time of a frame
    convert bench's 62 µs therefore takes about 13 minutes at ss_cold, over the 6 minutes
    budgeted for it.
 
-Gain at the corners with the 110-transistor phase generator (open)
+Gain at the corners with the 110-transistor phase generator
    With the rebuilt phase generator the first-cycle gain error at the centre code became
    0.041 % at tt, 0.036 % at ss_cold and 0.099 % at ff_hot (gain bench), where the
    314-transistor version gave −0.038 %, −0.053 % and −0.035 %, so ff_hot now misses the
@@ -145,19 +145,24 @@ Gain at the corners with the 110-transistor phase generator (open)
    3. As 2, with the OTA and trim-bridge resets released in the same gate delay:
       −0.043 %, −0.170 %, −0.064 %.
 
-   None meets 0.05 % at every corner, and the error at ss_cold after fix 2, where only one
-   top-plate node remains, is not explained. The committed generator is the first
-   110-transistor version, whose figures are the best of the four, and gain_error stays on
-   the pending list.
+   None met 0.05 % at every corner. The cause was the order of the edges around the sampling
+   instant rather than any one delay: the bottom plates, the resets and VCMI all moved within
+   a nanosecond of the top plates. The sampling sequence now freezes the charge at one switch
+   and orders every other edge after it by gates (see Sampling sequence), VCMI is decoupled and
+   the trim switches left their dead zone. With code 011111 from make trim-search, the
+   extracted core reads 0.007 % at tt, 0.020 % at ss_cold and 0.010 % at ff_hot (gain bench,
+   signoff sim at the three corners), and the skew runs below bound each edge's share.
 
-Gain at the centre code (open)
+Gain at the centre code
    At the untrimmed centre code the first-cycle gain reads G/2 − 1 = −0.038 % at tt and
    −0.053 % at ss_cold after 250 ns (gain bench), which misses the specification's 0.05 %
    at ss_cold. With a 2 µs amplification phase the tt error is −0.024 %, so about a third
    is settling and the rest is static. The static part is not explained by the OTA's gain
    (about 95 dB open loop), and its cause is still open. One trim step moves G/2 by
    0.025 %, so the trim procedure, which is not built yet, will choose a code about two
-   steps above the centre.
+   steps above the centre. The static part came with the old sampling sequence. On the
+   extracted core with the present sequence the centre code reads +0.014 % at tt, and the trim
+   search chooses 011111, one step below the centre.
 
 Sampling sequence
 -----------------
