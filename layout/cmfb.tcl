@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] devices.tcl]
 
-snap internal
-load cmfb -silent
-select top cell
-erase *
-unset -nocomplain track reach column edge rowinfo level spans rails order
+lay::start cmfb
 
 set width 54.0
 set pitch 2.8

@@ -5,6 +5,15 @@ namespace eval lay {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# Open an empty cell and clear the tables a previous cell script left behind
+proc lay::start {name} {
+    magic::snap internal
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase *
+    uplevel #0 {unset -nocomplain track reach column edge rowinfo level spans rails order}
+}
+
 # Convert microns to internal units
 proc lay::u {x} {
     variable grid

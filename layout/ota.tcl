@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] devices.tcl]
 
-snap internal
-load ota -silent
-select top cell
-erase *
-unset -nocomplain track reach column edge rowinfo level spans rails order
+lay::start ota
 
 # Rows from the bottom up: name, type, finger width, length, net strapped down to the rail below, tracks over the
 # fingers from the bottom, gate bars above them. Nets of the small switches take the lowest tracks because their

@@ -14,9 +14,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from residue import gain, read_rows, recirculating_gain  # noqa: E402
 from tables import MeasureError, read_columns  # noqa: E402
-from trim_search import CODE_FILE, CODE_LINE, FAILURE, SUBCKT, expand  # noqa: E402
+from trim_search import CODE_FILE, CODE_LINE, gain_deck, run_deck  # noqa: E402
 
-DECK = ROOT / "benches" / "gain.sp"
 TICK = 125e-9
 SHIFT = 1e-9
 EDGE = 0.2e-9
@@ -132,13 +131,7 @@ def drive_deck(deck, waveforms, starts, supply, moves):
 
 def run(deck, folder):
     """Run one deck in its own folder and return the first-cycle and recirculating gains."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or FAILURE.search(log):
-        raise MeasureError(f"the gain deck failed in {folder}")
+    run_deck(deck, folder)
     rows = read_rows(str(folder / "gain.dat"), ["xp", "xn", "rp", "rn", "qp", "qn"])
     return gain(rows)[0], recirculating_gain(rows)[0]
 
@@ -154,9 +147,7 @@ def main(argv=None):
         folder = pathlib.Path(folder)
         supply = float(os.environ["SIGNOFF_VDD"])
         code = int(CODE_LINE.search(CODE_FILE.read_text()).group(0).split()[-1])
-        cells = set(name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text()))
-        body = expand(DECK.read_text(), cells, code).splitlines()
-        deck = "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"'] + body[1:]) + "\n"
+        deck = gain_deck(header, netlist, code)
         nets = phase_outputs()
 
         # Record the phase generator's gate waveforms

@@ -46,19 +46,28 @@ def expand(text, cells, code):
     return "\n".join(lines) + "\n"
 
 
-def simulate(code, header, netlist, folder):
-    """Run the gain deck at CODE and return the first-cycle gain."""
+def gain_deck(header, netlist, code):
+    """The gain deck on the sign-off's header and netlist, at trim code CODE."""
     cells = set(name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text()))
     body = expand(DECK.read_text(), cells, code).splitlines()
-    run = folder / f"code_{code:02d}"
-    run.mkdir(parents=True, exist_ok=True)
-    deck = [body[0], f'.include "{header}"', f'.include "{netlist}"'] + body[1:]
-    (run / "run.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=1800)
+    return "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"'] + body[1:]) + "\n"
+
+
+def run_deck(deck, folder):
+    """Run a deck in its own folder; a failed run is an error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = result.stdout + result.stderr
-    (run / "run.log").write_text(log)
+    (folder / "run.log").write_text(log)
     if result.returncode != 0 or FAILURE.search(log):
-        raise MeasureError(f"the gain deck failed at code {code}, see {run / 'run.log'}")
+        raise MeasureError(f"the gain deck failed, see {folder / 'run.log'}")
+
+
+def simulate(code, header, netlist, folder):
+    """Run the gain deck at CODE and return the first-cycle gain."""
+    run = folder / f"code_{code:02d}"
+    run_deck(gain_deck(header, netlist, code), run)
     value, _ = gain(read_rows(str(run / "gain.dat"), ["xp", "xn", "rp", "rn"]))
     return value
 
