@@ -76,19 +76,20 @@ def test_limits_follow_the_ordered_groups():
     instants = [100e-9, 350e-9, 600e-9, 1100e-9, 1350e-9, 1600e-9]
     waveforms = {"pa": [(351e-9, -1)], "pab": [(351e-9, 1)], "dacz": [(351.1e-9, -1)], "pse": [(353.5e-9, 1)],
                  "sr": [(354.3e-9, 1)], "c2": [(351.5e-9, 1)]}
-    # pse may move back to pa's opening and on to sr's closing, but not past them
-    assert skew.limits(waveforms, "pse", 1, instants, 353.5e-9, -1) == ("dacz", pytest.approx(2.4e-9))
+    # pse may move back to the DAC's opening and on to sr's closing, but not past them
+    assert skew.limits(waveforms, "pse", 1, instants, 353.5e-9, -1) == ("c2", pytest.approx(2.0e-9))
     assert skew.limits(waveforms, "pse", 1, instants, 353.5e-9, 1) == ("sr", pytest.approx(0.8e-9))
-    # an edge of its own group, such as dacz beside pa, does not stop pa
-    assert skew.limits(waveforms, "pa", 1, instants, 351e-9, 1) == ("pse", pytest.approx(2.5e-9))
+    # the DAC opens after pa, and an edge of its own group, such as c2, does not stop it
+    assert skew.limits(waveforms, "dacz", 1, instants, 351.1e-9, -1) == ("pa", pytest.approx(0.1e-9))
+    assert skew.limits(waveforms, "dacz", 1, instants, 351.1e-9, 1) == ("pse", pytest.approx(2.4e-9))
     assert skew.limits(waveforms, "pa", 1, instants, 351e-9, -1) == ("none", float("inf"))
 
 
 def test_free_edges_stop_at_the_freeze():
     instants = [100e-9, 350e-9, 600e-9, 1100e-9, 1350e-9, 1600e-9]
-    waveforms = {"pse": [(600.7e-9, -1)], "c1": [(601.5e-9, 1)]}
-    assert skew.limits(waveforms, "c1", 2, instants, 601.5e-9, -1) == ("pse", pytest.approx(0.8e-9))
-    assert skew.limits(waveforms, "c1", 2, instants, 601.5e-9, 1) == ("none", float("inf"))
+    waveforms = {"pse": [(600.7e-9, -1)], "clkc": [(601.5e-9, 1)]}
+    assert skew.limits(waveforms, "clkc", 2, instants, 601.5e-9, -1) == ("pse", pytest.approx(0.8e-9))
+    assert skew.limits(waveforms, "clkc", 2, instants, 601.5e-9, 1) == ("none", float("inf"))
 
 
 @pytest.mark.parametrize("shift, gap, moved", [(1e-9, 5e-9, 1e-9), (-1e-9, 5e-9, -1e-9), (1e-9, 0.5e-9, 0.3e-9),
