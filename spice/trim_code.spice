@@ -1,6 +1,6 @@
 * Committed trim code
 
-* Set the production trim, found by make trim-search on 2026-12-20
+* Set the production trim, found by make trim-search on 2026-12-21
 .param trim_code = 31
 
 * Split the code into pin levels
