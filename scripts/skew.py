@@ -68,7 +68,7 @@ def edges(waveforms, instants):
 # Ordered switch groups at each boundary: S1 to A1, A to S, S to A. An edge may move up to
 # the nearest edge of the group before or after its own. Other edges may not cross the freeze.
 ORDER = {
-    0: [["s1e"], ["s1l"], ["brst", "rst"], ["dacp", "dacn", "dacz", "cfo", "c1", "c2"]],
+    0: [["s1e"], ["s1l"], ["brst"], ["rst"], ["dacp", "dacn", "dacz", "cfo", "c1", "c2"]],
     1: [["pa"], ["dacp", "dacn", "dacz", "c1", "c2", "trkc"], ["pse"], ["sr"]],
     2: [["pse"], ["sr"], ["pa", "dacp", "dacn", "dacz", "c1", "c2"]],
 }
