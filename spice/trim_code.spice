@@ -1,7 +1,7 @@
 * Committed trim code
 
 * Set the production trim, found by make trim-search on 2026-12-21
-.param trim_code = 32
+.param trim_code = 31
 
 * Split the code into pin levels
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
