@@ -194,6 +194,32 @@ Trim switches in their dead zone
    recirculating gain from -0.127 % to -0.021 % (gain bench, signoff sim runs before and after
    the change).
 
+Comparator tracking racing pa
+   At each A-to-S edge the comparators' return to tracking followed the opening of pa by only
+   0.1 to 0.2 ns of gate depth, and nothing ordered the two. With the tracking edge 1.5 ns
+   early the comparators' capacitors reached the outputs while Cf was still being charged,
+   and the recirculating gain read 1.9841 at ss_cold and 1.949 at ff_hot (a copy of the gain
+   bench with extra probes). The track clock is now trk AND (pab OR s1e), so at each A-to-S
+   edge it waits for pa to open by a gate and in S1 it follows trk alone.
+
+DAC and CMFB clocks racing pa
+   The skew runs moved the DAC's opening at the A-to-S edge 1 ns ahead of pa and found the
+   recirculating gain 0.020 % off at ss_cold, and the CMFB clock 1 ns ahead gave 0.019 % at
+   ff_hot. With the DAC open first, its channel charge reaches the summing node through Cs
+   while pa is still closed. amp_go, which gates the DAC and the CMFB clocks, now falls only
+   when amp has fallen and pab has risen, so both follow pa by gates.
+
+Trim bridge release
+   With the bridge resets released in the same gate depth as the vg switch, the skew run at
+   ff_hot moved the release 1 ns ahead of the freeze and changed the first-cycle gain by
+   0.094 %, and a release 0.2 ns after the freeze still gave 0.037 %, while one 1 ns or more
+   after it changed nothing measurable. The release was first moved to the OTA reset, after
+   the bottom plates. A review of that change found that the DAC and Cf switches then closed
+   0.2 to 1.6 ns before the weak bridge-reset PMOS turned off, so part of the trim units'
+   step leaked into VCMI and the tt gain moved by -0.0085 %. The bridge resets now follow the
+   bottom plates by two gates and the OTA reset release is started by the bridge release, so
+   every closing switch waits for it.
+
 VCMI swing (open)
    The bias block holds about 22 pF of MIM on VCMI. The charge that pse returns at each A-to-S
    edge still moves VCMI by 3.2 to 4.0 mV on the extracted core (vcmi_swing_mv of the gain
