@@ -133,10 +133,11 @@ sequence was read again. A separate review of the plan found the coupling case l
        undecoupled VCMI moved by +12 and -40 mV. Cf held 175.38 mV for 175.00 mV, a 0.1 %
        gain error.
      - blocks gain error
-     - One freeze, the vg switch, with Cs joined to vg through S1. The bridge resets open on
-       the same edge, the bottom plates at least 2 ns later, then the OTA reset, then the DAC
-       and Cf switches, each group started by the previous group's gate. VCMI has 22 pF of
-       MIM. The input network's time constant is 2.2 ns at ss_cold.
+     - One freeze, the vg switch, with Cs joined to vg through S1. The bottom plates open at
+       least 2 ns later, then the trim bridge resets, then the OTA reset, then the DAC and Cf
+       switches, each group started by the previous group's gate (the bridge release moved
+       after the bottom plates, see V5). VCMI has 22 pF of MIM. The input network's time
+       constant is 2.2 ns at ss_cold (phases bench).
      - gain bench at every corner on the extracted core; phases bench; skew runs (make skew).
    * - G2
      - Every deck set vdd and vref after the corner's parameters, so a copy of the ff_hot gain
@@ -224,6 +225,15 @@ extra probes and with the comparator tracking moved 1.5 ns early.
      - The comparators' track clock is now trk AND (pab OR s1e), so at each A-to-S edge it
        follows pa's opening by a gate.
      - phases bench (edge order); skew runs, which move the track edge.
+   * - V5
+     - With the bridge release moved after the bottom plates (because a release within 1 ns
+       of the freeze moved the ff_hot gain by 0.04 % per ns), the DAC and Cf switches closed
+       0.2 to 1.6 ns before the weak bridge-reset PMOS turned off, so part of the trim units'
+       step leaked into VCMI: -0.0085 % of first-cycle gain at tt.
+     - costs margin, fails the skew check
+     - The OTA reset release, which the DAC and Cf switches wait for, is started by the bridge
+       release.
+     - phases bench (edge order); skew runs.
    * - V2
      - The output common mode sits 16 to 32 mV below VCM over a frame at ss_cold, against
        the CMFB's 10 mV budget, and it is the cause of the VCMI swing.
