@@ -205,7 +205,8 @@ The built sequence departs from the plan in three points: the comparators track 
 first tick of each sampling phase and in idle, their strobe ends in mid-tick, and in a
 conversion the CMFB clocks change only with the amplification phase. A reviewer who had no part
 in the change read the specification, the plan and the netlists, and ran the gain bench with
-extra probes and with the comparator tracking moved 1.5 ns early.
+extra probes and with the comparator tracking moved 1.5 ns early. A second reviewer read the
+later move of the trim bridge release (V5) and ran the gain bench with its gates probed.
 
 .. list-table::
    :header-rows: 1
