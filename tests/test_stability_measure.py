@@ -8,7 +8,9 @@ from deck_fixture import CASES
 # Feedback network of the bench at typical: Cf = Cs and the load of cap_mim_m3_1 (2 fF/um2 on
 # sides grown by 0.15 um), and the 1000 x 0.35 res_high_po tie with its end capacitance.
 CAPACITOR = 2e-15 * (22.4 + 0.15) ** 2
-LOAD = 2e-15 * (13.08 + 0.15) ** 2
+# The bench adds wire loads of 78 fF on each output and 36 fF from each output to the Miller
+# node, which the fixture ties down through 1 kohm, so both load the output.
+LOAD = 2e-15 * (13.08 + 0.15) ** 2 + 78e-15 + 36e-15
 TIE = 325 * 1000.247 / 0.349 + 345.8312 / (0.349 + 0.1558)
 TIE_END = 0.5 * 0.349 * 1002.08 * 1.06e-16
 

@@ -20,6 +20,12 @@ rcommon common vss 1k
 ccommon common vss {1/(6.283185307*cm_pole*1k)}
 cinput cmc vss {cmc_load}
 
+* give the bench's wire loads their internal nodes, tied down so that they float nowhere
+ro1p o1p vss 1k
+ro1n o1n vss 1k
+rzp zp vss 1k
+rzn zn vss 1k
+
 * drive both outputs about vcm through the output resistance
 boutp drivep vss v = v(vcm) + v(common) + 0.5*v(second)
 boutn driven vss v = v(vcm) + v(common) - 0.5*v(second)
