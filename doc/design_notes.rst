@@ -220,6 +220,21 @@ Trim bridge release
    bottom plates by two gates and the OTA reset release is started by the bridge release, so
    every closing switch waits for it.
 
+Skew runs (open at ff_hot)
+   make skew drives the switch gates at the phase generator's own edge times, checks that the
+   driven deck reproduces the generator's gains (within 0.003 % at ss_cold and 0.010 % at
+   ff_hot), and moves every edge that is not a freeze by 1 ns either way, stopping short of
+   the neighbouring group of its ordered chain. On the final sequence and code 011111 every
+   move changes the first-cycle and the recirculating gain by at most 0.0006 % at ss_cold. At
+   ff_hot the recirculating gain stays within 0.0003 %, but the first-cycle gain moves by up
+   to 0.0144 % when the bottom plates open 1 ns earlier and by 0.0129 % when the bridge
+   release moves 0.87 ns later, against the 0.005 % the plan asks. Three positions of the
+   bridge release were tried: in the freeze's gate depth (0.094 % for a 1 ns lead), with the
+   OTA reset (the closing switches overlapped the release, V5 of the design review), and
+   after the bottom plates with the OTA reset started from it (0.0144 %). The cause of the
+   remaining ff_hot sensitivity is not found yet, and it stays on the pending list. The
+   corner gains themselves are 0.006 %, 0.018 % and 0.010 % at tt, ss_cold and ff_hot.
+
 VCMI swing (open)
    The bias block holds about 22 pF of MIM on VCMI. The charge that pse returns at each A-to-S
    edge still moves VCMI by 3.2 to 4.0 mV on the extracted core (vcmi_swing_mv of the gain
