@@ -150,8 +150,9 @@ Gain at the corners with the 110-transistor phase generator
    a nanosecond of the top plates. The sampling sequence now freezes the charge at one switch
    and orders every other edge after it by gates (see Sampling sequence), VCMI is decoupled and
    the trim switches left their dead zone. With code 011111 from make trim-search, the
-   extracted core reads 0.007 % at tt, 0.020 % at ss_cold and 0.010 % at ff_hot (gain bench,
-   signoff sim at the three corners), and the skew runs below bound each edge's share.
+   extracted core reads 0.006 % at tt, 0.018 % at ss_cold and 0.010 % at ff_hot (gain bench,
+   signoff sim at the three corners on the final sequence), and the skew runs below bound each
+   edge's share.
 
 Gain at the centre code
    At the untrimmed centre code the first-cycle gain reads G/2 − 1 = −0.038 % at tt and
@@ -232,8 +233,7 @@ Skew runs (open at ff_hot)
    bridge release were tried: in the freeze's gate depth (0.094 % for a 1 ns lead), with the
    OTA reset (the closing switches overlapped the release, V5 of the design review), and
    after the bottom plates with the OTA reset started from it (0.0144 %). The cause of the
-   remaining ff_hot sensitivity is not found yet, and it stays on the pending list. The
-   corner gains themselves are 0.006 %, 0.018 % and 0.010 % at tt, ss_cold and ff_hot.
+   remaining ff_hot sensitivity is not found yet, and it stays on the pending list.
 
 VCMI swing (open)
    The bias block holds about 22 pF of MIM on VCMI. The charge that pse returns at each A-to-S
