@@ -316,3 +316,69 @@ Coupling of the top-plate buses
    brings every vg-to-top-plate coupling to about 1 fF. The couplings that cost gain, from each
    summing node to a Cs bottom plate or an output, extract at 0 fF on both sides (make
    couplings).
+
+Crossings
+---------
+
+The shortest bench of each block ran once at the crossings of the specification's ranges
+(make crossings, analysis/crossings.toml, on the final design, the gain on the extracted
+core at code 011111; comparator offsets are of the nominal sample). Every figure below meets
+its row. The comparator bench first failed at ff_cold, which the entry on its metastable start
+describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain error (%)
+     - PM amp / hold / CMFB (deg)
+     - Comparator offsets (mV), decision (ns)
+     - Freeze to plates, quiet window (ns)
+     - Input tau (ns)
+     - Startup (LSB)
+   * - ss, res and cap low, 1.62 V, -40 C
+     - 0.021
+     - 80.3 / 63.7 / 96.9
+     - -5.5, +5.3, 1.36
+     - 2.92, 59.3
+     - 2.22
+     - 0
+   * - ff, res and cap high, 1.62 V, 85 C
+     - 0.001
+     - 85.3 / 72.4 / 108.0
+     - -4.0, +4.0, 1.00
+     - 4.30, 58.0
+     - 0.83
+     - 0
+   * - ss, res and cap high, 1.62 V, 85 C
+     - 0.016
+     - 84.7 / 71.4 / 108.6
+     - -4.6, +4.6, 1.42
+     - 4.46, 57.4
+     - 1.26
+     - 0
+   * - ff, res and cap low, 1.98 V, -40 C
+     - 0.014
+     - 81.6 / 65.8 / 106.1
+     - -3.1, +3.3, 0.72
+     - 2.13, 60.0
+     - 0.55
+     - 0
+   * - tt, 1.98 V, 27 C
+     - 0.014
+     - 83.3 / 68.7 / 107.9
+     - -3.3, +3.3, 0.88
+     - 2.88, 59.4
+     - 0.66
+     - 0
+
+Mismatch
+--------
+
+make mismatch ran the gain bench on the extracted core over 20 fixed-seed mismatch samples at
+tt with code 011111 (analysis/mismatch.toml, on the final design). The first-cycle gain ranged
+from 1.9994 to 2.0002 with a sigma of 0.00022, which is 0.011 % of G/2, and the recirculating
+gain from 1.9993 to 2.0001. Four sigma is 0.044 % of G/2, so the trim range of at least 1.2 %
+either side of the centre code covers it many times over. Each capacitor unit is its own
+instance in the schematic and its own device in the extraction, so every unit draws its own
+mismatch.
