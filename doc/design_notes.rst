@@ -379,6 +379,6 @@ make mismatch ran the gain bench on the extracted core over 20 fixed-seed mismat
 tt with code 011111 (analysis/mismatch.toml, on the final design). The first-cycle gain ranged
 from 1.9994 to 2.0002 with a sigma of 0.00022, which is 0.011 % of G/2, and the recirculating
 gain from 1.9993 to 2.0001. Four sigma is 0.044 % of G/2, so the trim range of at least 1.2 %
-either side of the centre code covers it many times over. Each capacitor unit is its own
-instance in the schematic and its own device in the extraction, so every unit draws its own
-mismatch.
+either side of the centre code covers it many times over. The Cs and Cf units are separate
+instances in the schematic, and the extraction that the bench simulates lists every drawn
+unit as a device of its own, so each unit draws its own mismatch.
