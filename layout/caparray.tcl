@@ -204,17 +204,21 @@ proc cap::main_array {} {
     }
 }
 
+# List the x of every column whose top (0) or bottom (1) plate is on a net
+proc cap::columns_of {plate net} {
+    set xs {}
+    for {set c 0} {$c < 8} {incr c} {
+        if {[lindex $::cap::columns $c $plate] eq $net} { lappend xs [column_x $c] }
+    }
+    return $xs
+}
+
 # Join the top plates above the array
 proc cap::north_buses {} {
     constants
     dict for {net y} $bus_north {
-        set xs {}
-        for {set c 0} {$c < 8} {incr c} {
-            if {[lindex $columns $c 0] eq $net} {
-                lappend xs [column_x $c]
-                via3 [column_x $c] $y 1.6 0.6
-            }
-        }
+        set xs [columns_of 0 $net]
+        foreach x $xs { via3 $x $y 1.6 0.6 }
         set west [lindex $xs 0]
         set east [lindex $xs end]
         switch $net {
@@ -254,13 +258,8 @@ proc cap::north_buses {} {
 proc cap::south_buses {} {
     constants
     dict for {net y} $bus_south {
-        set xs {}
-        for {set c 0} {$c < 8} {incr c} {
-            if {[lindex $columns $c 1] eq $net} {
-                lappend xs [column_x $c]
-                via2 [column_x $c] $y 0.6 0.6
-            }
-        }
+        set xs [columns_of 1 $net]
+        foreach x $xs { via2 $x $y 0.6 0.6 }
         set west [lindex $xs 0]
         set east [lindex $xs end]
         switch $net {
