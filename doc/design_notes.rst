@@ -244,8 +244,8 @@ VCMI swing (open)
    common-mode error in the core.
 
 Convert codes on the edge of a bin
-   At tt and ff_hot the convert bench reads 1 LSB on its two extreme inputs (code 4 for 5 and
-   1019 for 1018). The inputs sit at code centres of the nominal 0.8 V reference, but the pins
+   The convert bench reads 1 LSB on its extreme inputs: 1019 for 1018 at every corner and 4 for
+   5 at tt and ff_hot (the sign-off run of .ci/run on the final design). The inputs sit at code centres of the nominal 0.8 V reference, but the pins
    see 0.79934 V behind the bench's 20 ohm sources, which leaves those two inputs 0.08 LSB from
    a code boundary, and each digit-2 cycle leaves about 0.75 mV. The row allows 1 LSB and is met.
 

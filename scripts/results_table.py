@@ -36,6 +36,24 @@ def met(row, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
+def netlist_of(spec, row, label):
+    """Schematic or extracted, from the cells that the row's bench simulated. A bench whose
+    cells file names a block as extracted ran on that block's extraction, whatever the
+    values file's label says."""
+    bench = row["figure"].split(".")[0]
+    extracted = set()
+    for cells in (spec / bench).glob("*/cells.spice"):
+        with cells.open(errors="replace") as handle:
+            for line in handle:
+                if not line.startswith("*"):
+                    break
+                if line.rstrip().endswith(", extracted by Magic"):
+                    extracted.add(line[1:].split(",")[0].strip())
+    if extracted:
+        return "extracted " + ", ".join(sorted(extracted))
+    return "extracted" if label == "layout" else label
+
+
 def read_values(values):
     """{row: {corner: (value, netlist)}} of a run's spec/values.csv."""
     measured = {}
@@ -72,7 +90,7 @@ def main(argv=None):
         for row in rows:
             found = measured.get(row["name"], {})
             cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in CORNERS]
-            netlists = sorted({netlist for _, netlist in found.values() if netlist})
+            netlists = sorted({netlist_of(values.parent, row, netlist) for _, netlist in found.values() if netlist})
             status = ("yes" if all(met(row, value) for value, _ in found.values()) else "no") if found else "not measured"
             title = row["name"] + (" (stretch)" if row.get("stretch") else "")
             lines.append(f"| {title} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(netlists)} | {status} |")
