@@ -131,7 +131,9 @@ def drive_deck(deck, waveforms, starts, supply, moves):
 
 def run(deck, folder):
     """Run one deck in its own folder and return the first-cycle and recirculating gains."""
-    run_deck(deck, folder)
+    supply = run_deck(deck, folder)
+    if folder.name == "reference":
+        print(f"supply_v = {supply:.4f}", flush=True)
     rows = read_rows(str(folder / "gain.dat"), ["xp", "xn", "rp", "rn", "qp", "qn"])
     return gain(rows)[0], recirculating_gain(rows)[0]
 

@@ -20,6 +20,7 @@ CODE_FILE = ROOT / "spice" / "trim_code.spice"
 CODE_LINE = re.compile(r"^\.param trim_code = \d+$", re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUPPLY = re.compile(r"^supply_v\s*=\s*(\S+)", re.MULTILINE)
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                      r"Unable to open input file|no such command", re.MULTILINE)
 
@@ -62,13 +63,19 @@ def run_deck(deck, folder):
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or FAILURE.search(log):
         raise MeasureError(f"the gain deck failed, see {folder / 'run.log'}")
+    supply = SUPPLY.search(log)
+    if not supply:
+        raise MeasureError(f"the gain deck printed no supply_v, see {folder / 'run.log'}")
+    return float(supply.group(1))
 
 
 def simulate(code, header, netlist, folder):
     """Run the gain deck at CODE and return the first-cycle gain."""
     run = folder / f"code_{code:02d}"
-    run_deck(gain_deck(header, netlist, code), run)
+    supply = run_deck(gain_deck(header, netlist, code), run)
     value, _ = gain(read_rows(str(run / "gain.dat"), ["xp", "xn", "rp", "rn"]))
+    if code == 2 ** (BITS - 1):
+        print(f"supply_v = {supply:.4f}", flush=True)
     return value
 
 
