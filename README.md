@@ -81,7 +81,7 @@ Figures of `.ci/run (signoff run on each configuration)` on signoff/mdac_core.to
 
 Layout checks of the same run: drc pass, lvs pass, pex pass. Areas: cmfb 1,501 µm², caparray 22,235 µm², ota 7,346 µm², mdac_core 43,045 µm².
 
-Their checks took 18.8 minutes on a machine of 8 cores.
+Their checks took 17.9 minutes on a machine of 8 cores.
 
 <!-- end of results -->
 
