@@ -10,7 +10,6 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "scripts"))
 
 from residue import gain, read_rows, recirculating_gain  # noqa: E402
 from tables import MeasureError, read_columns  # noqa: E402
@@ -38,10 +37,10 @@ def crossings(times, values, level):
     """Times at which a waveform crosses LEVEL, with +1 for a rise and -1 for a fall."""
     found = []
     for k in range(1, len(values)):
-        below, above = values[k - 1] < level, values[k] < level
-        if below != above:
+        was_below, is_below = values[k - 1] < level, values[k] < level
+        if was_below != is_below:
             fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
-            found.append((times[k - 1] + fraction * (times[k] - times[k - 1]), 1 if below else -1))
+            found.append((times[k - 1] + fraction * (times[k] - times[k - 1]), 1 if was_below else -1))
     return found
 
 
