@@ -6,9 +6,9 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check layout couplings layout-png convert test trim-search skew mismatch crossings clean
+.PHONY: all netlists rtl rtl-check model layout couplings layout-png plots convert test trim-search skew mismatch crossings source-impedance clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,10 @@ trim-search: all
 
 skew: all
 	SKEW_JOBS=4 signoff sim signoff/adc.toml skew --corner ss_cold,ff_hot -j 2 --out build/runs/skew
+
+source-impedance: all
+	signoff sim signoff/adc.toml source_impedance --corner tt,ss_cold,ff_hot -j 3 --out build/runs/source_impedance
+	signoff sim signoff/adc.toml source_convert --corner ss_cold --out build/runs/source_convert
 
 mismatch: all
 	signoff sim analysis/mismatch.toml gain --corner tt --samples 20 -j 4 --out build/runs/mismatch
@@ -55,6 +59,25 @@ build/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s sequencer_tb -o $@ $(RTL) tests/rtl/sequencer_tb.sv
 
+# Real-number model: Icarus images, and the ramp compiled by Verilator for code-density runs
+MODEL := model/mdac_model.sv model/adc_model.sv
+VERILATOR_FLAGS = --binary -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O1
+
+model: build/model_convert.vvp build/model_ramp.vvp build/verilator/model_ramp
+
+build/model_convert.vvp: $(RTL) $(MODEL) model/model_convert.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s model_convert -o $@ $(RTL) $(MODEL) model/model_convert.sv
+
+build/model_ramp.vvp: model/mdac_model.sv model/model_ramp.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s model_ramp -o $@ model/mdac_model.sv model/model_ramp.sv
+
+build/verilator/model_ramp: model/mdac_model.sv model/model_ramp.sv
+	@mkdir -p build/verilator
+	verilator $(VERILATOR_FLAGS) --top-module model_ramp -Mdir build/verilator -o model_ramp \
+		model/mdac_model.sv model/model_ramp.sv > build/verilator/build.log 2>&1 || { cat build/verilator/build.log; exit 1; }
+
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := caparray ota cmfb mdac_core
 
@@ -79,6 +102,13 @@ couplings:
 # Render the drawn core for the documentation
 layout-png:
 	$(or $(PYTHON_EXE),python3) scripts/render_layout.py build/layout/mdac_core.gds doc/mdac_core_layout.png
+
+# Draw the datasheet's model plots from the model bench's parameters at tt
+PLOT_PARAMS ?= build/signoff/adc/spec/model/tt/model.params
+PLOT_SOURCE ?= the model bench of the last sign-off run at tt
+
+plots: model
+	/usr/bin/python3 scripts/plots.py $(PLOT_PARAMS) --source "$(PLOT_SOURCE)" --out doc
 
 clean:
 	rm -rf build

@@ -13,7 +13,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from residue import gain, read_rows, recirculating_gain  # noqa: E402
 from tables import MeasureError, read_columns  # noqa: E402
-from trim_search import CODE_FILE, CODE_LINE, gain_deck, run_deck  # noqa: E402
+from decks import committed_code, run_deck, sign_off_environment  # noqa: E402
+from decks import supply as printed_supply  # noqa: E402
+from trim_search import gain_deck  # noqa: E402
 
 TICK = 125e-9
 SHIFT = 1e-9
@@ -130,9 +132,9 @@ def drive_deck(deck, waveforms, starts, supply, moves):
 
 def run(deck, folder):
     """Run one deck in its own folder and return the first-cycle and recirculating gains."""
-    supply = run_deck(deck, folder)
+    log = run_deck(deck, folder)
     if folder.name == "reference":
-        print(f"supply_v = {supply:.4f}", flush=True)
+        print(f"supply_v = {printed_supply(log, 'the gain deck'):.4f}", flush=True)
     rows = read_rows(str(folder / "gain.dat"), ["xp", "xn", "rp", "rn", "qp", "qn"])
     return gain(rows)[0], recirculating_gain(rows)[0]
 
@@ -142,13 +144,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("SKEW_JOBS", "1")))
     args = parser.parse_args(argv)
     try:
-        header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        if not (header and netlist and folder):
-            raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set: run through signoff")
-        folder = pathlib.Path(folder)
+        header, netlist, folder = sign_off_environment()
         supply = float(os.environ["SIGNOFF_VDD"])
-        code = int(CODE_LINE.search(CODE_FILE.read_text()).group(0).split()[-1])
-        deck = gain_deck(header, netlist, code)
+        deck = gain_deck(header, netlist, committed_code())
         nets = phase_outputs()
 
         # Record the phase generator's gate waveforms

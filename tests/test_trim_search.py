@@ -51,22 +51,6 @@ def test_falling_gain_is_refused():
         trim_search.search(linear(30, slope=-STEP))
 
 
-def test_expand_replaces_the_code_and_drops_supplied_cells(tmp_path):
-    code_file = tmp_path / "trim_code.spice"
-    code_file.write_text("* code\n.param trim_code = 32\n.subckt trim_pins a b\n.ends trim_pins\n")
-    core = tmp_path / "core.spice"
-    core.write_text(".subckt mdac_core a b\n.ends mdac_core\n")
-    deck = f"title\n.include {core}\n.include {code_file}\n.end\n"
-    original = trim_search.CODE_FILE
-    trim_search.CODE_FILE = code_file
-    try:
-        text = trim_search.expand(deck, {"mdac_core"}, 45)
-    finally:
-        trim_search.CODE_FILE = original
-    assert ".param trim_code = 45" in text and "trim_code = 32" not in text
-    assert "mdac_core" not in text and ".subckt trim_pins" in text
-
-
 def test_record_writes_the_printed_code(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("trim_search: code 32 gain 2.000100\ntrim_code = 29\ntrim_gain = 2.000010\n")

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Model bench: parameters, agreement with the transistors, SNDR and DNL."""
+import math
+import os
+import pathlib
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model  # noqa: E402
+import model_params  # noqa: E402
+from code_error import conversions  # noqa: E402
+from decks import committed_code, compose, sign_off_environment, supply  # noqa: E402
+from tables import MeasureError, logic_supply, read_columns  # noqa: E402
+
+BITS = 10
+CODES = 2**BITS
+UNTRIMMED = 0b100000
+SEED = 1
+
+# Code centres away from every transition, two of them off the middle common mode
+FRAMES = [(37, 0.8), (333, 0.9), (666, 0.7), (987, 0.8)]
+FRAMES_PER_RUN = 2
+
+SINE_POINTS = 4096
+SINE_CYCLES = 67
+SINE_DBFS = -0.5
+RAMP_POINTS = 2**22
+RAMP_MARGIN = 4
+
+
+def code_centre(code, vref):
+    """Differential input at the middle of CODE."""
+    return (code + 0.75) * 2 * vref / CODES - vref
+
+
+def frame_runs(header, netlist, folder, vref):
+    """The transistor decks, FRAMES_PER_RUN frames each, so that they can run side by side."""
+    planned = []
+    # adc_top.spice includes its levels by relative path, which decks.expand reads against the
+    # working folder, so the decks are composed from spice/
+    here = os.getcwd()
+    os.chdir(ROOT / "spice")
+    try:
+        for first in range(0, len(FRAMES), FRAMES_PER_RUN):
+            group = FRAMES[first:first + FRAMES_PER_RUN]
+            params = {"frames": len(group)}
+            for index, (code, common) in enumerate(group):
+                params[f"x{index}"] = f"{code_centre(code, vref):.9g}"
+                params[f"cm{index}"] = common
+            name = f"frames_{first // FRAMES_PER_RUN}"
+            planned.append(model_params.Run(name, compose(ROOT / "benches" / "model_convert.sp", header, netlist,
+                                                          params=params), folder / name))
+    finally:
+        os.chdir(here)
+    return planned
+
+
+def transistor_codes(done, vdd):
+    """(x, code) of every frame, in the order of FRAMES."""
+    pairs = []
+    for first in range(0, len(FRAMES), FRAMES_PER_RUN):
+        run = done[f"frames_{first // FRAMES_PER_RUN}"]
+        found = conversions(read_columns(str(run.folder / "convert.dat"), least=2), vdd)
+        expected = len(FRAMES[first:first + FRAMES_PER_RUN])
+        if len(found) != expected:
+            raise MeasureError(f"{run.name}: {len(found)} conversions, {expected} expected")
+        pairs.extend((x, code) for _, x, code, _ in found)
+    return pairs
+
+
+def agreement(model_codes, transistor_codes):
+    """Largest code difference between the model and the transistors."""
+    if len(model_codes) != len(transistor_codes) or not model_codes:
+        raise MeasureError(f"{len(model_codes)} model codes for {len(transistor_codes)} transistor codes")
+    return max(abs(first - second) for first, second in zip(model_codes, transistor_codes))
+
+
+def sine(vref, points=SINE_POINTS, cycles=SINE_CYCLES, dbfs=SINE_DBFS):
+    """A coherent sine about 0 V, DBFS below the peak of full scale, vref."""
+    amplitude = vref * 10 ** (dbfs / 20)
+    return [amplitude * math.sin(2 * math.pi * cycles * index / points) for index in range(points)]
+
+
+def sndr_db(codes, cycles):
+    """SNDR of a coherent record: the signal bin against every other bin up to Nyquist, DC left out."""
+    points = len(codes)
+    if points < 1024 or points % 2:
+        raise MeasureError(f"a record of {points} codes; an even 1024 or more needed")
+    if not 0 < cycles < points // 2 or math.gcd(cycles, points) != 1:
+        raise MeasureError(f"{cycles} cycles in {points} points is not coherent")
+    values = numpy.asarray(codes, dtype=float)
+    if not numpy.all(numpy.isfinite(values)) or values.min() < 0 or values.max() > CODES - 1:
+        raise MeasureError("the record holds a value that is not a code")
+    power = numpy.abs(numpy.fft.rfft(values - values.mean())[:points // 2]) ** 2
+    if numpy.argmax(power[1:]) + 1 != cycles:
+        raise MeasureError(f"the largest bin is {numpy.argmax(power[1:]) + 1}, not the signal's {cycles}")
+    rest = power[1:].sum() - power[cycles]
+    if rest <= 0:
+        raise MeasureError("the record holds no noise or distortion at all")
+    return 10 * math.log10(power[cycles] / rest)
+
+
+def worst_dnl(hits):
+    """Largest |DNL| (LSB) over the inner codes of a ramp; a missing code counts as -1."""
+    if len(hits) != CODES:
+        raise MeasureError(f"{len(hits)} codes in the histogram, {CODES} expected")
+    dnl, _ = model.dnl_inl(hits, 1, CODES - 2)
+    return max(abs(value) for value in dnl)
+
+
+def main():
+    start, started = time.time(), os.times()
+    try:
+        header, netlist, folder = sign_off_environment()
+        folder = folder.resolve()
+        vref = model_params.corner_vref(header)
+        vdd = logic_supply(None)
+        code = committed_code()
+
+        # Run the transistor frames and the block benches side by side
+        planned = frame_runs(header, netlist, folder, vref) + model_params.runs(model_params.PARTS, header, netlist,
+                                                                                 folder, code)
+        print(f"model: {len(planned)} decks, 2 at a time, trim code {code:06b}", flush=True)
+        done = model_params.execute(planned, workers=2)
+        params, notes = model_params.parameters(done, model_params.PARTS, vref, code)
+        model.write_params(folder / "model.params", params, notes)
+        supply_v = supply(done["frames_0"].log, "the transistor frames")
+
+        # Convert the frames' inputs on the model, quiet because transient devices are silent
+        pairs = transistor_codes(done, vdd)
+        quiet = dict(params, noise_rms=0.0)
+        codes = model.convert(quiet, code, [x for x, _ in pairs], SEED, folder / "agreement")
+        agree = agreement(codes, [value for _, value in pairs])
+
+        # Convert a sine at the committed code and a ramp at the untrimmed code, with noise
+        record = model.convert(params, code, sine(vref), SEED, folder / "sine")
+        sndr = sndr_db(record, SINE_CYCLES)
+        lsb = 2 * vref / CODES
+        hits = model.histogram(params, UNTRIMMED, -vref - RAMP_MARGIN * lsb, vref + RAMP_MARGIN * lsb, RAMP_POINTS,
+                               SEED, folder / "ramp")
+        dnl = worst_dnl(hits)
+    except (MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Report the pairs, the parameters and the figures
+    for index, ((x, transistor), (frame_code, common), value) in enumerate(zip(pairs, FRAMES, codes)):
+        print(f"model: frame {index}, x {x * 1e3:+.3f} mV at common mode {common} V: "
+              f"transistors {transistor}, model {value}", flush=True)
+        print(f"frame{index}_transistor_code = {transistor}")
+        print(f"frame{index}_model_code = {value}")
+    for note in notes:
+        print(f"model: {note}")
+    print(f"supply_v = {supply_v:.4f}")
+    print(f"vref_v = {params['vref']:.6f}")
+    print(f"gain_first = {params['gain_first']:.6f}")
+    print(f"dac_gain_first = {params['dac_gain_first']:.6f}")
+    print(f"gain_recirculating = {params['gain_recirculating']:.6f}")
+    print(f"dac_gain_recirculating = {params['dac_gain_recirculating']:.6f}")
+    print(f"trim_step = {params['trim_step']:.3e}")
+    print(f"threshold_top_mv = {params['threshold_top'] * 1e3:.3f}")
+    print(f"threshold_bottom_mv = {params['threshold_bottom'] * 1e3:.3f}")
+    print(f"settling_error = {params['settling_error']:.3e}")
+    print(f"noise_uv = {params['noise_rms'] * 1e6:.1f}")
+    print(f"agree_lsb = {agree}")
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"dnl_untrimmed_lsb = {dnl:.3f}")
+    ended = os.times()
+    print(f"model: {time.time() - start:.0f} s of wall time, {ended.children_user - started.children_user:.0f} s "
+          f"of simulator CPU time", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
