@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check layout couplings layout-png convert test trim-search skew mismatch crossings clean
+.PHONY: all netlists rtl rtl-check logic-bench flow layout couplings layout-png convert test trim-search skew mismatch crossings clean
 
 all: netlists rtl layout
 
@@ -54,6 +54,14 @@ rtl-check: build/sequencer_tb.vvp
 build/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s sequencer_tb -o $@ $(RTL) tests/rtl/sequencer_tb.sv
+
+# Every decision pattern, the one-to-one codes, stuck-at coverage and the reset test
+logic-bench:
+	/usr/bin/python3 scripts/logic_bench.py --out build/runs/logic
+
+# Place and route the sequencer and time it at the slow and fast corners
+flow:
+	/usr/bin/python3 flow/run_flow.py --out build/runs/flow
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := caparray ota cmfb mdac_core

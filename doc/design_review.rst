@@ -50,8 +50,8 @@ test or run in this project that covers the fix, or says that it is still pendin
      - blocks the logic bench
      - A pattern is nine digits in {0, 1, 2} plus b in normal mode, and upper-high, lower-low
        decodes as digit 1 in the DAC select and in the sequencer.
-     - phasegen DAC select and the sequencer's decode; the RTL self-check. The logic bench
-       with its pattern sets is pending.
+     - phasegen DAC select and the sequencer's decode; the RTL self-check; the logic bench,
+       which runs every pattern and draws digit 1 as either pair in its random frames.
    * - R6
      - A trim of small units on Cs alone does not track a Cf of large units across the
        capacitor corners, shifting G/2 by up to 0.08 % at ff_hot.
@@ -108,7 +108,8 @@ test or run in this project that covers the fix, or says that it is still pendin
        mix of two codes.
      - minor
      - TEST is synchronised and latched at tick 0 of each frame.
-     - sequencer; the RTL self-check. The logic bench toggling TEST at every tick is pending.
+     - sequencer; the RTL self-check; the logic bench, which toggles TEST in every tick of
+       2,000 frames and checks each code against the mode latched at tick 0.
 
 Review of the first circuit
 ---------------------------

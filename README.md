@@ -118,6 +118,8 @@ Every bench is a plain ngspice deck in benches/, run by signoff at the corners t
 | phases | the sequencer driving the phase generator and switches for one frame; no row names it, so only `signoff sim signoff/adc.toml phases` runs it | order and gaps of every switch group, quiet window before each freeze, switch resistance |
 | trim_search | the gain deck over the trim codes, successive approximation at tt; `make trim-search` runs it and writes its code into spice/trim_code.spice | trim_code |
 | skew | the gain deck with the switch gates driven at the phase generator's own edge times, each edge that is not a freeze moved by ±1 ns; `make skew` runs it at ss_cold and ff_hot | change of first-cycle and recirculating gain per edge |
+| logic | the sequencer in Icarus over every decision pattern in both modes, the one-to-one codes, the stuck-at coverage of the all-codes test and TEST toggled in every tick, then the reset test; `make logic-bench` runs it too (doc/logic.rst) | failures, unknown_outputs, unique_codes_normal, unique_codes_test, coverage_normal_pct, coverage_test_pct, coverage_decoders_normal_pct, coverage_decoders_test_pct |
+| flow | the sequencer placed and routed by the stock OpenROAD flow scripts on sky130hd, its DRC, and its timing at the slow and fast corners with a 5 % derate; `make flow` runs it too | violations, slack_slow_ns, slack_fast_ns |
 
 The MDAC core has a configuration of its own, signoff/mdac_core.toml, which checks DRC and LVS of the drawn core and its three cells and runs one bench on the extracted core:
 
@@ -167,9 +169,10 @@ make test       # build, then run the project's own tests
 | spice/ | mdac_core, adc_analog, adc_top, the sequencer's co-simulation wrapper and the committed trim code |
 | layout/ | Magic scripts that draw the capacitor array, the OTA, the CMFB and the MDAC core |
 | rtl/ | the sequencer and its correction cells in SystemVerilog |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints, timing script and runner |
 | benches/ | ngspice benches and the measurements they run |
-| scripts/ | the trim search, the skew runs, the coupling report, the layout picture and the README's results |
+| scripts/ | the trim search, the skew runs, the logic bench, the coupling report, the layout picture and the README's results |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | analysis/ | the crossing and mismatch configurations |
 | tests/ | tests of the measurements, the netlists and the RTL |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the sequencer logic |
