@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check model layout couplings layout-png plots convert test trim-search skew mismatch crossings source-impedance clean
+.PHONY: all netlists rtl rtl-check logic-bench flow model layout couplings layout-png plots convert test trim-search skew mismatch crossings source-impedance clean
 
 all: netlists rtl model layout
 
@@ -77,6 +77,14 @@ build/verilator/model_ramp: model/mdac_model.sv model/model_ramp.sv
 	@mkdir -p build/verilator
 	verilator $(VERILATOR_FLAGS) --top-module model_ramp -Mdir build/verilator -o model_ramp \
 		model/mdac_model.sv model/model_ramp.sv > build/verilator/build.log 2>&1 || { cat build/verilator/build.log; exit 1; }
+
+# Every decision pattern, the one-to-one codes, stuck-at coverage and the reset test
+logic-bench:
+	/usr/bin/python3 scripts/logic_bench.py --out build/runs/logic
+
+# Place and route the sequencer and time it at the slow and fast corners
+flow:
+	/usr/bin/python3 flow/run_flow.py --out build/runs/flow
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := caparray ota cmfb mdac_core
