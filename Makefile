@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check logic-bench flow model layout couplings layout-png plots convert test trim-search skew mismatch crossings source-impedance clean
+.PHONY: all netlists rtl rtl-check logic-bench flow model layout couplings layout-png plots convert test trim trim-search skew mismatch crossings source-impedance clean
 
 all: netlists rtl model layout
 
@@ -22,9 +22,12 @@ convert: all
 	signoff sim signoff/adc.toml convert --corner tt
 	@cat build/signoff/adc.sim.convert/spec/convert/tt/post.log
 
+trim: all
+	signoff sim signoff/adc.toml trim --corner tt --out build/runs/trim
+	python3 scripts/trim_bench.py --record build/runs/trim/spec/trim/tt/command.log
+
 trim-search: all
 	signoff sim signoff/adc.toml trim_search --corner tt --out build/runs/trim_search
-	python3 scripts/trim_search.py --record build/runs/trim_search/spec/trim_search/tt/command.log
 
 skew: all
 	SKEW_JOBS=4 signoff sim signoff/adc.toml skew --corner ss_cold,ff_hot -j 2 --out build/runs/skew

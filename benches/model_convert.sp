@@ -16,7 +16,7 @@ rvinn vinn_drive vinn 100
 
 .include $ROOT/benches/macro_instance.spice
 
-* Stop 1.6 us after the last EOC
+* Stop in the idle ticks after the last EOC
 .param stop={first_change+(frames-1)*frame}
 .csparam stop={stop}
 

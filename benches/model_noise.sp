@@ -30,9 +30,6 @@ rdbot dbot_drive dbot 50
 xana vinp vinn vrefp vrefn vcm ibias clk amp samp s1 trk strobe dtop dbot qtop qbot
 + trim0 trim1 trim2 trim3 trim4 trim5 vdd vss adc_analog
 
-* Start the decision latches apart, since a latch at its metastable point stops the operating point
-.nodeset v(qtop)=0 v(xana.qtopb)={vdd} v(qbot)={vdd} v(xana.qbotb)=0
-
 * Charge that the freeze leaves on the summing nodes, per unit of Cs + Cf, differential.
 * Cs and Cf are equal, so each bottom plate weighs one half. The probe is noiseless.
 bsampled sampled 0 v = v(xana.vgp) - v(xana.vgn)
@@ -40,8 +37,12 @@ bsampled sampled 0 v = v(xana.vgp) - v(xana.vgn)
 
 * Give the floating nodes of a static amplification phase their DC levels: the summing nodes at
 * VCMI as the freeze leaves them, and the CMFB output at the level that holds the output common
-* mode at VCM, from a servo. The ties are noiseless and their poles lie far below the band.
-bcmc cmc_level 0 v = 0.9 + 1000*((v(xana.outp) + v(xana.outn))/2 - v(vcm))
+* mode at VCM. The ties are noiseless and their poles lie far below the band. A servo finds the
+* level and is then held, since .noise with the servo live reads far more noise (2.7 mV against
+* 0.14 mV at ss_cold).
+vbase base 0 0.9
+vservo servo 0 1
+bcmc cmc_level 0 v = v(base) + v(servo)*1000*((v(xana.outp) + v(xana.outn))/2 - v(vcm))
 rtie_p xana.vgp xana.vcmi 1g noisy=0
 rtie_n xana.vgn xana.vcmi 1g noisy=0
 rtie_c xana.xcore.cmc cmc_level 1g noisy=0
@@ -67,6 +68,14 @@ destroy all
 alter vs1 dc = 0
 alter vamp dc = $&supply
 
+* Find the CMFB level with the servo, then hold it
+op
+let level = v(cmc_level)
+set held = "$&level"
+destroy all
+alter vbase dc = $held
+alter vservo dc = 0
+
 * Integrate the residue noise at the outputs
 op
 let cm_error_mv = 1000*((v(xana.outp) + v(xana.outn))/2 - v(vcm))
@@ -79,5 +88,7 @@ end
 noise v(xana.outp, xana.outn) vinp_source dec 20 10k 10g
 let amplifier_uv = 1e6 * onoise_total
 echo "amplifier_noise_uv = $&amplifier_uv"
+setplot noise1
+wrdata amplifier.dat onoise_spectrum
 .endc
 .end

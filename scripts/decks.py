@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Decks of the command benches, on the sign-off's header and netlist."""
+import datetime
 import pathlib
 import re
 import subprocess
@@ -28,9 +29,10 @@ def committed_code(code_file=None):
     return int(found[0])
 
 
-def expand(text, cells, code=None):
+def expand(text, cells, code=None, folder=None):
     """Inline a deck's includes, leave out files whose subcircuits the netlist supplies,
-    and put CODE, when given, in place of the committed trim code."""
+    and put CODE, when given, in place of the committed trim code. A relative include is
+    taken from FOLDER, the including file's folder."""
     lines = []
     for line in text.replace("$ROOT", str(ROOT)).splitlines():
         match = INCLUDE.match(line)
@@ -38,6 +40,8 @@ def expand(text, cells, code=None):
             lines.append(line)
             continue
         path = pathlib.Path(match.group(1).strip('"'))
+        if not path.is_absolute() and folder is not None:
+            path = pathlib.Path(folder) / path
         included = path.read_text()
         defined = set(name.lower() for name in SUBCKT.findall(included))
         if defined and defined <= cells:
@@ -46,7 +50,7 @@ def expand(text, cells, code=None):
             if len(CODE_LINE.findall(included)) != 1:
                 raise MeasureError(f"{path} does not hold exactly one trim_code line")
             included = CODE_LINE.sub(f".param trim_code = {code}", included)
-        lines.extend(expand(included, cells, code).splitlines())
+        lines.extend(expand(included, cells, code, path.parent).splitlines())
     return "\n".join(lines) + "\n"
 
 
@@ -55,7 +59,7 @@ def compose(deck, header, netlist, code=None, params=None):
     PARAMS put after the title and the trim code set to CODE when given."""
     text = deck.read_text() if isinstance(deck, pathlib.Path) else deck
     cells = set(name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text()))
-    body = expand(text, cells, code).splitlines()
+    body = expand(text, cells, code, deck.parent if isinstance(deck, pathlib.Path) else None).splitlines()
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"'] + extra + body[1:]) + "\n"
 
@@ -106,3 +110,20 @@ def sign_off_environment():
     if not all(values):
         raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set: run through signoff")
     return values[0], values[1], pathlib.Path(values[2])
+
+
+def record_code(log_path, figure, source, code_file=None):
+    """Write the code that a bench printed as FIGURE into the committed trim code file, with
+    SOURCE, the command that found it, in its comment."""
+    found = re.findall(rf"^{re.escape(figure)} = (\d+)$", pathlib.Path(log_path).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{log_path} does not print exactly one {figure}")
+    code_file = pathlib.Path(code_file or CODE_FILE)
+    text = code_file.read_text()
+    if len(CODE_LINE.findall(text)) != 1:
+        raise MeasureError(f"{code_file} does not hold exactly one trim_code line")
+    stamp = datetime.date.today().isoformat()
+    text = re.sub(r"^\* Set the production trim.*$", f"* Set the production trim, found by {source} on {stamp}",
+                  text, count=1, flags=re.MULTILINE)
+    code_file.write_text(CODE_LINE.sub(f".param trim_code = {found[0]}", text))
+    print(f"record: {code_file.name} now holds code {int(found[0]):06b}")

@@ -42,22 +42,15 @@ def code_centre(code, vref):
 def frame_runs(header, netlist, folder, vref):
     """The transistor decks, FRAMES_PER_RUN frames each, so that they can run side by side."""
     planned = []
-    # adc_top.spice includes its levels by relative path, which decks.expand reads against the
-    # working folder, so the decks are composed from spice/
-    here = os.getcwd()
-    os.chdir(ROOT / "spice")
-    try:
-        for first in range(0, len(FRAMES), FRAMES_PER_RUN):
-            group = FRAMES[first:first + FRAMES_PER_RUN]
-            params = {"frames": len(group)}
-            for index, (code, common) in enumerate(group):
-                params[f"x{index}"] = f"{code_centre(code, vref):.9g}"
-                params[f"cm{index}"] = common
-            name = f"frames_{first // FRAMES_PER_RUN}"
-            planned.append(model_params.Run(name, compose(ROOT / "benches" / "model_convert.sp", header, netlist,
-                                                          params=params), folder / name))
-    finally:
-        os.chdir(here)
+    for first in range(0, len(FRAMES), FRAMES_PER_RUN):
+        group = FRAMES[first:first + FRAMES_PER_RUN]
+        params = {"frames": len(group)}
+        for index, (code, common) in enumerate(group):
+            params[f"x{index}"] = f"{code_centre(code, vref):.9g}"
+            params[f"cm{index}"] = common
+        name = f"frames_{first // FRAMES_PER_RUN}"
+        deck = compose(ROOT / "benches" / "model_convert.sp", header, netlist, params=params)
+        planned.append(model_params.Run(name, deck, folder / name))
     return planned
 
 

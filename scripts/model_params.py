@@ -18,10 +18,9 @@ from decks import committed_code, compose, measures, run_deck  # noqa: E402
 PARTS = ("gain", "thresholds", "settling", "noise")
 HIGHEST_CODE = 63
 BENCHES = ROOT / "benches"
-NOISE_NOTE = ("noise_rms is an estimate from .noise, which ngspice has in place of a periodic noise analysis: "
-              "the charge that the S1 freeze leaves on Cs and Cf, and the OTA's output noise in A1 referred "
-              "to the input by the first-cycle gain; the resampling and amplification noise of later cycles "
-              "is not included")
+NOISE_NOTE = ("noise_rms is an estimate from .noise, since ngspice has no periodic noise analysis: the charge "
+              "that the S1 freeze leaves on Cs and Cf, and the residue noise of A1 (OTA, DAC switches and "
+              "references) referred to the input by the first-cycle gain; the noise of later cycles is not included")
 
 
 class Run:
@@ -67,7 +66,8 @@ def runs(parts, header, netlist, folder, code=None):
 
     # List the longest first, so that a pool finishes them together
     if "settling" in parts:
-        planned.append(Run("settling", compose(BENCHES / "settling.sp", header, netlist, code), folder / "settling"))
+        planned.append(Run("settling", compose(BENCHES / "model_settling.sp", header, netlist, code),
+                           folder / "settling"))
     if "gain" in parts:
         for trial in sorted({code, *neighbours(code)}):
             planned.append(Run(f"gain_{trial:02d}", compose(BENCHES / "gain.sp", header, netlist, trial),
@@ -131,19 +131,16 @@ def thresholds(offset_top_mv, offset_bottom_mv, vref):
     return vref / 4 + offset_top_mv / 1000, -vref / 4 + offset_bottom_mv / 1000
 
 
-def settling_fraction(rows):
+def settling_fraction(rows, cases=2):
     """Largest part of an amplification step left 250 ns into the phase, signed (positive when the
-    residue lags), from the settling deck's rows: the first cycle with digit 2 and 0, which start
-    from 0, and the recirculating step, which starts from the residue that the last row holds."""
-    if len(rows) != 4:
-        raise MeasureError(f"{len(rows)} settling cases, 4 expected")
-    starts = [0.0, 0.0, rows[3]["long"]]
+    residue lags), from the settling deck's rows of what is left (uV) and the whole step (mV)."""
+    if len(rows) != cases:
+        raise MeasureError(f"{len(rows)} settling cases, {cases} expected")
     fractions = []
-    for row, start in zip(rows[:3], starts):
-        step = row["long"] - start
-        if abs(step) < 0.05:
-            raise MeasureError(f"a settling step of {step * 1000:.1f} mV is too small to scale")
-        fractions.append((row["long"] - row["short"]) / step)
+    for row in rows:
+        if abs(row["step_mv"]) < 50:
+            raise MeasureError(f"a settling step of {row['step_mv']} mV is too small to scale")
+        fractions.append(row["left_uv"] * 1e-6 / (row["step_mv"] * 1e-3))
 
     # Add zero to turn a settled -0.0 into 0.0
     return max(fractions, key=abs) + 0.0
@@ -215,7 +212,7 @@ def parameters(done, parts, vref, code=None):
         notes.append("thresholds at input common mode VCM, nominal devices")
 
     if "settling" in parts:
-        rows = read_rows(str(done["settling"].folder / "settling.dat"), ["short", "long", "vref"])
+        rows = read_rows(str(done["settling"].folder / "model_settling.dat"), ["left_uv", "step_mv"])
         params["settling_error"] = settling_fraction(rows)
 
     if "noise" in parts:
@@ -237,7 +234,8 @@ def measure(header, netlist, folder, parts=PARTS, workers=2):
                   benches/model_dac.sp: gain_first, gain_recirculating, trim_step, both DAC gains
                   and vref as the pins carry it
       thresholds  benches/comparator.sp at nominal devices: threshold_top, threshold_bottom
-      settling    benches/settling.sp: settling_error
+      settling    benches/model_settling.sp, the first-cycle steps of benches/settling.sp with
+                  digit 2 and 0: settling_error
       noise       benches/model_noise.sp: noise_rms, an estimate from .noise
     Every part left out keeps its ideal value from model.ideal_params. The decks run WORKERS at a time,
     each in a folder of its own under FOLDER. Returns the parameters as a dict; a failed run raises

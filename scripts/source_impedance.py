@@ -35,6 +35,16 @@ def gain_error(header, netlist, folder, ohms):
     return error, supply(log, "the gain deck")
 
 
+def source_side(deck):
+    """The convert deck writing the source's own voltages, because the pins sag behind a large
+    resistance while the input network draws its charge."""
+    old = "wrdata convert.dat v(vinp) v(vinn)"
+    if deck.count(old) != 1 or deck.count("\n.control\n") != 1:
+        raise MeasureError("the convert deck does not write the inputs once in one control block")
+    deck = deck.replace(old, "wrdata convert.dat v(vinp_drive) v(vinn_drive)")
+    return deck.replace("\n.control\n", "\n.save v(vinp_drive) v(vinn_drive)\n.control\n")
+
+
 def largest_met(errors):
     """The largest resistance below which every error meets the limit."""
     met = None
@@ -49,8 +59,12 @@ def convert(header, netlist, folder, ohms):
     """Largest code error of the convert deck's six inputs driven through OHMS."""
     run = folder / f"convert_{ohms:g}"
     deck = with_source(compose(ROOT / "benches" / "convert.sp", header, netlist), ohms)
+    deck = source_side(deck)
     log = run_deck(deck, run, timeout=3600)
-    results = conversions(read_columns(str(run / "convert.dat"), least=2), logic_supply(None))
+    columns = read_columns(str(run / "convert.dat"), least=2)
+    for side in ("vinp", "vinn"):
+        columns[side] = columns.pop(f"v({side}_drive)")
+    results = conversions(columns, logic_supply(None))
     if len(results) != 6:
         raise MeasureError(f"{len(results)} conversions, six expected")
     for when, x, code, ideal in results:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Tester's trim procedure on the model at the sign-off's corner."""
+import argparse
 import pathlib
 import subprocess
 import sys
@@ -9,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from tables import MeasureError  # noqa: E402
-from decks import committed_code, sign_off_environment, supply  # noqa: E402
+from decks import committed_code, record_code, sign_off_environment, supply  # noqa: E402
 import model  # noqa: E402
 import model_params  # noqa: E402
 import trim_procedure  # noqa: E402
@@ -21,7 +22,18 @@ NOISE_RMS = 120e-6
 NOISE_SEED = 1
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", metavar="LOG", help="write the code found in LOG into spice/trim_code.spice")
+    args = parser.parse_args(argv)
+    if args.record:
+        try:
+            record_code(args.record, "code_found", "the tester's procedure on the model at tt (make trim)")
+        except (MeasureError, OSError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     try:
         header, netlist, folder = sign_off_environment()
         committed = committed_code()

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Trim code search on the gain bench."""
 import argparse
-import datetime
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -12,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from residue import gain, read_rows  # noqa: E402
 from tables import MeasureError  # noqa: E402
-from decks import CODE_FILE, CODE_LINE, compose, run_deck, sign_off_environment, supply  # noqa: E402
+from decks import compose, run_deck, sign_off_environment, supply  # noqa: E402
 
 BITS = 6
 DECK = ROOT / "benches" / "gain.sp"
@@ -58,30 +56,10 @@ def search(measure):
     return code, gains[code]
 
 
-def record(log_path, code_file=CODE_FILE):
-    """Write the code that a search printed into the committed trim code file."""
-    found = re.findall(r"^trim_code = (\d+)$", pathlib.Path(log_path).read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"{log_path} does not print exactly one trim_code")
-    code_file = pathlib.Path(code_file)
-    text = code_file.read_text()
-    if len(CODE_LINE.findall(text)) != 1:
-        raise MeasureError(f"{code_file} does not hold exactly one trim_code line")
-    stamp = datetime.date.today().isoformat()
-    text = re.sub(r"^\* Set the production trim.*$", f"* Set the production trim, found by make trim-search on {stamp}",
-                  text, count=1, flags=re.MULTILINE)
-    code_file.write_text(CODE_LINE.sub(f".param trim_code = {found[0]}", text))
-    print(f"trim_search: {code_file.name} now holds code {int(found[0]):06b}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--record", metavar="LOG", help="write the code printed in LOG into spice/trim_code.spice")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
-        if args.record:
-            record(args.record)
-            return 0
         header, netlist, folder = sign_off_environment()
         code, value = search(lambda trial: simulate(trial, header, netlist, folder))
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:

@@ -45,3 +45,36 @@ def test_measures_reads_each_name_once():
         decks.measures("gain_top = x\n", ["gain_top"])
     with pytest.raises(MeasureError):
         decks.supply("gain_top = 2\n")
+
+
+def test_relative_includes_follow_the_including_file(tmp_path):
+    (tmp_path / "levels").mkdir()
+    (tmp_path / "levels" / "inner.spice").write_text(".subckt inner a\n.ends inner\n")
+    (tmp_path / "levels" / "top.spice").write_text(".include inner.spice\n.subckt top a\nxinner a inner\n.ends top\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"title\n.include {tmp_path / 'levels' / 'top.spice'}\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a\n.ends other\n")
+    text = decks.compose(deck, tmp_path / "header.spice", netlist)
+    assert ".subckt inner a" in text and ".subckt top a" in text
+
+
+def test_record_writes_the_printed_code(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("trim_search: code 32 gain 2.000100\ncode_found = 29\ntrim_gain = 2.000010\n")
+    code_file = tmp_path / "trim_code.spice"
+    code_file.write_text("* Set the production trim, 100000 is the untrimmed centre\n.param trim_code = 32\n")
+    decks.record_code(log, "code_found", "make trim", code_file)
+    text = code_file.read_text()
+    assert ".param trim_code = 29\n" in text and "make trim" in text
+
+
+@pytest.mark.parametrize("printed", ["", "code_found = 29\ncode_found = 30\n", "code_found = x\n"])
+def test_record_refuses_a_garbled_log(tmp_path, printed):
+    log = tmp_path / "command.log"
+    log.write_text(printed)
+    code_file = tmp_path / "trim_code.spice"
+    code_file.write_text(".param trim_code = 32\n")
+    with pytest.raises(MeasureError):
+        decks.record_code(log, "code_found", "make trim", code_file)
+    assert code_file.read_text() == ".param trim_code = 32\n"

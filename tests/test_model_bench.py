@@ -1,6 +1,5 @@
 """Tests of the model bench's figures."""
 import math
-import os
 import pathlib
 import sys
 
@@ -167,9 +166,7 @@ def test_a_missing_or_garbled_table_fails(tmp_path, text):
 def test_frame_decks_take_the_inputs_and_the_supplied_core(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mdac_core a b\n.ends mdac_core\n")
-    here = os.getcwd()
     planned = model_bench.frame_runs(tmp_path / "header.spice", netlist, tmp_path, VREF)
-    assert os.getcwd() == here
     assert [run.name for run in planned] == ["frames_0", "frames_1"]
     deck = planned[1].deck
     assert f".param x0={model_bench.code_centre(666, VREF):.9g}" in deck and ".param cm1=0.8" in deck

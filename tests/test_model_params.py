@@ -29,13 +29,9 @@ def rc_spectrum(resistance, capacitance, points=20):
     return frequency, [level / math.sqrt(1 + (f / pole) ** 2) for f in frequency]
 
 
-def settling_rows(errors, held=0.2):
-    """Settling rows whose first three cases leave ERRORS (fractions) of their steps."""
-    longs = [-0.39, 0.39, 2 * held - 0.8]
-    starts = [0.0, 0.0, held]
-    rows = [{"short": end - error * (end - start), "long": end, "vref": 0.8}
-            for end, start, error in zip(longs, starts, errors)]
-    return rows + [{"short": held, "long": held, "vref": 0.8}]
+def settling_rows(fractions, steps=(-394.0, 392.0)):
+    """Settling rows that leave FRACTIONS of steps of STEPS (mV)."""
+    return [{"left_uv": fraction * step * 1e3, "step_mv": step} for fraction, step in zip(fractions, steps)]
 
 
 def test_neighbours_stay_in_range():
@@ -84,26 +80,26 @@ def test_thresholds_add_the_offsets():
     assert bottom == pytest.approx(-0.2 + 0.0074)
 
 
-@pytest.mark.parametrize("errors, worst", [
-    ([1e-5, 2e-5, 3e-5], 3e-5),
-    ([3e-5, 2e-5, 1e-5], 3e-5),
-    ([1e-5, -4e-5, 3e-5], -4e-5),
-    ([-1e-5, 4e-5, -3e-5], 4e-5),
+@pytest.mark.parametrize("fractions, worst", [
+    ([1e-5, 3e-5], 3e-5),
+    ([3e-5, 1e-5], 3e-5),
+    ([1e-5, -4e-5], -4e-5),
+    ([-4e-5, 1e-5], -4e-5),
 ])
-def test_settling_fraction_picks_the_largest_in_any_order(errors, worst):
-    assert model_params.settling_fraction(settling_rows(errors)) == pytest.approx(worst, rel=1e-6)
+def test_settling_fraction_picks_the_largest_in_either_order(fractions, worst):
+    assert model_params.settling_fraction(settling_rows(fractions)) == pytest.approx(worst)
 
 
-def test_settling_fraction_scales_the_recirculating_step_from_the_held_residue():
-    # The step from a held 0.2 V to -0.4 V is 0.6 V: 0.6 mV short of it is a fraction of 1e-3.
-    rows = settling_rows([0.0, 0.0, 1e-3])
-    assert rows[2]["long"] - rows[2]["short"] == pytest.approx(-0.6e-3)
-    assert model_params.settling_fraction(rows) == pytest.approx(1e-3)
+def test_settling_fraction_scales_by_the_step():
+    # 3.94 uV left of a -394 mV step lags by 1e-5; the same left of a +394 mV step leads by it
+    assert model_params.settling_fraction([{"left_uv": -3.94, "step_mv": -394.0}] * 2) == pytest.approx(1e-5)
+    assert model_params.settling_fraction([{"left_uv": -3.94, "step_mv": 394.0}] * 2) == pytest.approx(-1e-5)
 
 
-def test_settling_fraction_needs_four_cases():
+@pytest.mark.parametrize("rows", [settling_rows([1e-5]), settling_rows([1e-5, 1e-5], steps=(-394.0, 10.0))])
+def test_settling_fraction_needs_both_cases_with_real_steps(rows):
     with pytest.raises(MeasureError):
-        model_params.settling_fraction(settling_rows([1e-5, 1e-5, 1e-5])[:3])
+        model_params.settling_fraction(rows)
 
 
 def test_sampling_noise_of_an_rc_is_kt_over_c():
@@ -190,9 +186,9 @@ def finished(folder, code=31, garble=None):
     done["comparator"].log = "offset_top_mv = -0.9\noffset_bottom_mv = 7.4\ncm_shift_mv = 2\n"
     done["settling"] = model_params.Run("settling", "", folder / "settling")
     done["settling"].folder.mkdir()
-    rows = settling_rows([2e-5, 1e-5, -1e-5])
-    (done["settling"].folder / "settling.dat").write_text(
-        "short long vref\n" + "".join(f"{row['short']!r} {row['long']!r} 0.8\n" for row in rows))
+    rows = settling_rows([2e-5, -1e-5])
+    (done["settling"].folder / "model_settling.dat").write_text(
+        "left_uv step_mv\n" + "".join(f"{row['left_uv']!r} {row['step_mv']!r}\n" for row in rows))
     done["noise"] = model_params.Run("noise", "", folder / "noise")
     done["noise"].folder.mkdir()
     frequency, density = rc_spectrum(500, 2e-12)
@@ -201,7 +197,7 @@ def finished(folder, code=31, garble=None):
     done["noise"].log = "supply_v = 1.8\namplifier_noise_uv = 114\n"
     if garble:
         name, text = garble
-        path = done[name].folder / {"gain_31": "gain.dat", "dac": "dac.dat", "settling": "settling.dat",
+        path = done[name].folder / {"gain_31": "gain.dat", "dac": "dac.dat", "settling": "model_settling.dat",
                                     "noise": "sampling.dat"}.get(name, "")
         if name == "comparator":
             done[name].log = text
@@ -242,7 +238,8 @@ def test_parts_left_out_stay_ideal(tmp_path):
     ("dac", "xp xn rp rn qp qn\n0.5 -0.5 0.2 -0.2 -0.4 0.4\n"),
     ("comparator", "offset_top_mv = -0.9\n"),
     ("comparator", "offset_top_mv = -0.9\noffset_bottom_mv = nan\n"),
-    ("settling", "short long vref\n0.1 0.1 0.8\n"),
+    ("settling", "left_uv step_mv\n3.9 -394\n"),
+    ("settling", "left_uv step_mv\n3.9 -394\n1.2 -\n"),
     ("noise", None),
     ("noise", "frequency onoise_spectrum\n1e4 4e-9\n2e4\n"),
 ])

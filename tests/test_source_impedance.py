@@ -33,3 +33,12 @@ def test_a_deck_without_both_resistors_fails(deck):
 ])
 def test_largest_met_stops_at_the_first_miss(errors, expected):
     assert source_impedance.largest_met(errors) == expected
+
+
+def test_convert_deck_writes_the_source_voltages():
+    deck = "title\nx1 a b c\n.control\ntran 1n 1u\nwrdata convert.dat v(vinp) v(vinn) v(eoc)\n.endc\n"
+    text = source_impedance.source_side(deck)
+    assert "wrdata convert.dat v(vinp_drive) v(vinn_drive) v(eoc)" in text
+    assert ".save v(vinp_drive) v(vinn_drive)\n.control" in text
+    with pytest.raises(MeasureError):
+        source_impedance.source_side(deck.replace("v(vinp) v(vinn)", "v(vinn) v(vinp)"))

@@ -197,4 +197,4 @@ def test_null_near_a_code_boundary_finds_the_nearer_code(tmp_path):
 def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert trim_bench.main() == 1
+    assert trim_bench.main([]) == 1

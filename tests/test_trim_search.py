@@ -49,24 +49,3 @@ def test_falling_gain_is_refused():
     # A trim that lowers the gain as the code rises would be a swapped array, so no code is found.
     with pytest.raises(MeasureError):
         trim_search.search(linear(30, slope=-STEP))
-
-
-def test_record_writes_the_printed_code(tmp_path):
-    log = tmp_path / "command.log"
-    log.write_text("trim_search: code 32 gain 2.000100\ntrim_code = 29\ntrim_gain = 2.000010\n")
-    code_file = tmp_path / "trim_code.spice"
-    code_file.write_text("* Set the production trim, 100000 is the untrimmed centre\n.param trim_code = 32\n")
-    trim_search.record(log, code_file)
-    text = code_file.read_text()
-    assert ".param trim_code = 29\n" in text and "make trim-search" in text
-
-
-@pytest.mark.parametrize("printed", ["", "trim_code = 29\ntrim_code = 30\n", "trim_code = x\n"])
-def test_record_refuses_a_garbled_log(tmp_path, printed):
-    log = tmp_path / "command.log"
-    log.write_text(printed)
-    code_file = tmp_path / "trim_code.spice"
-    code_file.write_text(".param trim_code = 32\n")
-    with pytest.raises(MeasureError):
-        trim_search.record(log, code_file)
-    assert code_file.read_text() == ".param trim_code = 32\n"

@@ -118,6 +118,10 @@ Every bench is a plain ngspice deck in benches/, run by signoff at the corners t
 | phases | the sequencer driving the phase generator and switches for one frame; no row names it, so only `signoff sim signoff/adc.toml phases` runs it | order and gaps of every switch group, quiet window before each freeze, switch resistance |
 | trim_search | the gain deck over the trim codes, successive approximation at tt; `make trim-search` runs it and writes its code into spice/trim_code.spice | trim_code |
 | skew | the gain deck with the switch gates driven at the phase generator's own edge times, each edge that is not a freeze moved by ±1 ns; `make skew` runs it at ss_cold and ff_hot | change of first-cycle and recirculating gain per edge |
+| model | the model's parameters from the gain deck at the committed code and its neighbours, a DAC deck, the comparator thresholds, the settling deck and .noise, then four DC inputs on the whole circuit and on the model, a sine and a code-density ramp on the model | agree_lsb, sndr_db, dnl_untrimmed_lsb, the parameters |
+| trim | the tester's code-density trim procedure on the model, with the gains and thresholds measured at tt | code_delta, code_found, the spikes at the code found |
+| yield | per mismatch sample, Cs/Cf of the extracted array at three codes and both comparator thresholds, then the model trimmed by the tester's procedure and its DNL over full scale | dnl_pass, dnl_lsb, code_found, cs_cf_ratio, thresholds |
+| source_impedance | the gain deck with the input driven through 100 Ω to 100 kΩ; `make source-impedance` runs it at every corner, with the convert deck at 100 kΩ at ss_cold (source_convert) | error_pct at each resistance |
 | logic | the sequencer in Icarus over every decision pattern in both modes, the one-to-one codes, the stuck-at coverage of the all-codes test and TEST toggled in every tick, then the reset test; `make logic-bench` runs it too (doc/logic.rst) | failures, unknown_outputs, unique_codes_normal, unique_codes_test, coverage_normal_pct, coverage_test_pct, coverage_decoders_normal_pct, coverage_decoders_test_pct |
 | flow | the sequencer placed and routed by the stock OpenROAD flow scripts on sky130hd, its DRC, and its timing at the slow and fast corners with a 5 % derate; `make flow` runs it too | violations, slack_slow_ns, slack_fast_ns |
 
@@ -150,7 +154,7 @@ For a differential input x = VINP − VINN, the ideal code is floor((x + vref)/L
 
 ## Getting started
 
-The project needs ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout with its Python module, Python 3 and the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+The project needs ngspice, xschem, Icarus Verilog, Verilator, Magic, netgen, KLayout with its Python module, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`. `make plots` also needs matplotlib (Debian's python3-matplotlib). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
 Two commands cover daily use:
 
@@ -169,10 +173,11 @@ make test       # build, then run the project's own tests
 | spice/ | mdac_core, adc_analog, adc_top, the sequencer's co-simulation wrapper and the committed trim code |
 | layout/ | Magic scripts that draw the capacitor array, the OTA, the CMFB and the MDAC core |
 | rtl/ | the sequencer and its correction cells in SystemVerilog |
+| model/ | the real-number model of the converter in SystemVerilog and its two testbenches |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints, timing script and runner |
 | benches/ | ngspice benches and the measurements they run |
-| scripts/ | the trim search, the skew runs, the logic bench, the coupling report, the layout picture and the README's results |
+| scripts/ | the command benches (model, trim procedure, yield, logic, trim search, skew runs, source resistance), the model's driver, the coupling report, the plots and the README's results |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | analysis/ | the crossing and mismatch configurations |
 | tests/ | tests of the measurements, the netlists and the RTL |
-| doc/ | design review, design notes and the sequencer logic |
+| doc/ | the datasheet, design review, design notes and the sequencer logic |
