@@ -4,13 +4,15 @@ Whole-circuit conversion of the model bench's DC inputs
 .include $ROOT/spice/adc_top.spice
 .include $ROOT/benches/macro_sources.spice
 
-* The command sets frames (1 or 2) and each frame's differential input x0, x1 and
-* common mode cm0, cm1, so the frames can be split over parallel runs.
+* The command sets frames (1 to 3) and each frame's differential input x0 to x2 and common
+* mode cm0 to cm2; inputs past the last frame are never converted.
 
-* Change the input in the idle ticks after the first conversion
+* Change the input in the idle ticks after each conversion
 .param frame=10u first_change={reset_release+11.5u}
-vinp_source vinp_drive 0 pwl(0 {cm0+x0/2} {first_change} {cm0+x0/2} {first_change+0.1u} {cm1+x1/2})
-vinn_source vinn_drive 0 pwl(0 {cm0-x0/2} {first_change} {cm0-x0/2} {first_change+0.1u} {cm1-x1/2})
+vinp_source vinp_drive 0 pwl(0 {cm0+x0/2} {first_change} {cm0+x0/2} {first_change+0.1u} {cm1+x1/2}
++ {first_change+frame} {cm1+x1/2} {first_change+frame+0.1u} {cm2+x2/2})
+vinn_source vinn_drive 0 pwl(0 {cm0-x0/2} {first_change} {cm0-x0/2} {first_change+0.1u} {cm1-x1/2}
++ {first_change+frame} {cm1-x1/2} {first_change+frame+0.1u} {cm2-x2/2})
 rvinp vinp_drive vinp 100
 rvinn vinn_drive vinn 100
 

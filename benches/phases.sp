@@ -148,11 +148,12 @@ rusage trantime tranpoints traniter
 meas tran supply_v find v(vdd) at=9u
 
 * Treat a switch as closed while either of its gates is past mid-supply
+* The two freeze switches are PMOS alone, so only their bar gates count.
 let supply = vecmax(v(vdd))
 let vh = supply / 2
 set half = "$&vh"
-let on_pse = (v(pse) + supply - v(pseb) + abs(v(pse) - supply + v(pseb))) / 2
-let on_s1e = (v(s1e) + supply - v(s1eb) + abs(v(s1e) - supply + v(s1eb))) / 2
+let on_pse = supply - v(pseb)
+let on_s1e = supply - v(s1eb)
 let on_brst = (v(brst) + supply - v(brstb) + abs(v(brst) - supply + v(brstb))) / 2
 let on_s1l = (v(s1l) + supply - v(s1lb) + abs(v(s1l) - supply + v(s1lb))) / 2
 let on_sr = (v(sr) + supply - v(srb) + abs(v(sr) - supply + v(srb))) / 2

@@ -233,7 +233,8 @@ Skew runs (open at ff_hot)
    bridge release were tried: in the freeze's gate depth (0.094 % for a 1 ns lead), with the
    OTA reset (the closing switches overlapped the release, V5 of the design review), and
    after the bottom plates with the OTA reset started from it (0.0144 %). The cause of the
-   remaining ff_hot sensitivity is not found yet, and it stays on the pending list.
+   remaining ff_hot sensitivity is not found yet, and it stays on the pending list. These
+   runs were made before the freeze switches became PMOS alone.
 
 VCMI swing (open)
    The bias block holds about 22 pF of MIM on VCMI. The charge that pse returns at each A-to-S
@@ -248,6 +249,28 @@ Convert codes on the edge of a bin
    5 at tt and ff_hot (the sign-off run of .ci/run on the final design). The inputs sit at code centres of the nominal 0.8 V reference, but the pins
    see 0.79934 V behind the bench's 20 ohm sources, which leaves those two inputs 0.08 LSB from
    a code boundary, and each digit-2 cycle leaves about 0.75 mV. The row allows 1 LSB and is met.
+
+Freeze switch halves
+   The tester's trim procedure, run on the model, found code 011101 while the gain search had
+   committed 011111. The model's DAC gains were 0.030 % (first cycle) and 0.066 %
+   (recirculating) below G − 1 at tt, where the OTA's finite gain explains 0.004 %. Runs on
+   copies of the gain and DAC decks traced most of both to the two freeze switches, the vg
+   reset (s1e) and the Cs top-plate switch to VCMI (pse). Their PMOS half opened about 0.3 ns
+   before the NMOS half, and the common-mode kick of that opening settled through the
+   signal-dependent input and Cs-to-output switches before the NMOS half froze the charge.
+   With either half disabled the term fell below 0.002 %. Both freeze switches are now PMOS
+   alone, which VCMI (1.04 V at ss_cold, 0.68 V at ff_hot) leaves enough overdrive. The
+   deficits became −0.001 % and 0.012 % at tt, and the first-cycle gain error at 011111 is
+   0.022 %, 0.018 % and 0.016 % at tt, ss_cold and ff_hot (gain bench, signoff sim at each
+   corner). The skew runs below were made with the earlier switches and were not repeated.
+
+Recirculating gain below the first-cycle gain (open)
+   The recirculating gain is 0.016 % to 0.03 % lower than the first-cycle gain at every
+   corner, which moves the procedure's null about a code below the code where the first-cycle
+   gain is 2. Runs on copies of the decks split it into a loss of the held residue at each
+   A-to-S edge (about 1.6e-4 of the residue) and a memory of the previous DAC level (about
+   2.2e-4 of vref a digit), both independent of the phase length. When the Cs-to-output
+   switch closes, vg swings by up to 0.6 V differential. The cause is not found.
 
 Layout of the MDAC core
 -----------------------
@@ -382,3 +405,34 @@ gain from 1.9993 to 2.0001. Four sigma is 0.044 % of G/2, so the trim range of a
 either side of the centre code covers it many times over. The Cs and Cf units are separate
 instances in the schematic, and the extraction that the bench simulates lists every drawn
 unit as a device of its own, so each unit draws its own mismatch.
+
+Model and trim
+--------------
+
+Trim code between two codes
+   After the switch change the procedure's null fell at code 30.4 to 30.6, between two
+   codes, and the model's single trim step, taken across the major carry from 011110 to
+   100000, placed the gains at the neighbouring code differently for each committed code.
+   Committing 011111 found 011110 and committing 011110 found 011111. The bridged array's
+   steps differ by 20 % there (0.00052 below 011111, 0.00042 above it), so the model now takes
+   the measured step on each side of the committed code, and both codes about the null are
+   then modelled from simulated gains. The procedure finds 011111 from either committed code.
+
+Model ramp in Icarus
+   The code-density ramp on the model took 48 µs of CPU a conversion in Icarus, 50 s for a
+   million conversions, most of it in function calls. A trim takes about 0.6 million
+   conversions and the yield bench runs 200 of them, so the same SystemVerilog is also
+   compiled by Verilator for the ramps (build/verilator/model_ramp), which takes 0.09 s for
+   a million. Its random generator is a xorshift in the model itself, because the simulators'
+   $random differ, and a test checks that both give the same histogram with noise.
+
+Noise estimate at ss_cold
+   The first noise deck read 2.7 mV at the residue at ss_cold (SNDR 51 dB on the model)
+   against 0.11 mV at tt. The B-source servo that holds the A1 operating point stayed live in
+   .noise and added its own gain. The servo is now held before .noise runs, and ss_cold reads
+   0.14 mV.
+
+Source resistance and the pins
+   The convert deck at 100 kΩ a side read a code error of 665 LSB, because code_error.py reads
+   the input at the pins while EOC is high, and the pins sag behind 100 kΩ while the input
+   network draws its charge. Read at the source, the same run converts within 1 LSB.

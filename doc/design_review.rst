@@ -22,7 +22,8 @@ test or run in this project that covers the fix, or says that it is still pendin
      - blocks gain error, trim and yield
      - Each spike is located as the largest abs(DNL) within 32 codes of 383 and 639, and the
        code that nulls both is chosen.
-     - Pending: the trim procedure and its tests with offsets of 30 LSB are not built yet.
+     - scripts/trim_procedure.py; its tests on the model with each comparator 30 LSB off in
+       both directions; the trim bench at tt and the yield bench.
    * - R2
      - The trim array's bridge nodes have no DC path, so the operating point falls back to a
        transient and the latches start metastable.
@@ -58,13 +59,14 @@ test or run in this project that covers the fix, or says that it is still pendin
      - blocks gain error
      - Cs and Cf are built of equal numbers of one unit, and a fixed copy of the trim array at
        the centre code hangs on Cf.
-     - caparray; gain bench at every corner. The extracted core is pending.
+     - caparray; gain bench at every corner on the extracted core.
    * - R7
      - At 64 hits per code the code-density estimate lands one trim code off in about 30 % of
        cases.
      - blocks gain error at the corners
      - At least 1000 hits per code on the four codes about each spike.
-     - Pending: the trim procedure and its noise test over many seeds.
+     - The trim procedure's test over 20 noise seeds at 120 µV rms on the model. One case
+       with the null 0.1 step from a decision stays in as a listed miss.
    * - R8
      - The settling row measured x near full scale, an easy step, and the single-pole estimate
        undercounted the time a 60 degree loop needs.
@@ -81,7 +83,7 @@ test or run in this project that covers the fix, or says that it is still pendin
      - The untrimmed code was undefined; 000000 leaves Cs/Cf 1.57 % low.
      - minor
      - The untrimmed code is the centre 100000, designed for G = 2 at tt.
-     - trim code file; gain bench at the committed code. The model bench is pending.
+     - trim code file; the model bench's dnl_untrimmed_lsb at code 100000.
    * - R11
      - A differential-difference StrongARM's threshold follows the input common mode, and at
        ss_cold the first cycle overranges.
@@ -247,8 +249,9 @@ later move of the trim bridge release (V5) and ran the gain bench with its gates
      - The strobe and, in S1, the CMFB clocks end on the falling clock edge, 62.5 ns before a
        freeze, so a clock duty cycle above about 59 % breaks the 50 ns quiet window.
      - minor
-     - The datasheet will state a duty cycle of 40 to 59 %.
-     - Open with the datasheet, listed in signoff/pending.
+     - The datasheet states a duty cycle of 40 to 59 %.
+     - doc/datasheet.rst (pins and operation); the flow times the strobe's falling-edge path
+       at a 40 % duty cycle.
    * - V4
      - At the return to S1 the Cs-to-output and Cf-to-output switches open only 0.25 ns
        before the input switches close at ff, so an overlap would join the output holding
@@ -257,3 +260,30 @@ later move of the trim bridge release (V5) and ran the gain bench with its gates
      - None. The conversion is over by then, and the only effect is a kick of about 15 fC on
        VIN.
      - phases bench (return-to-S1 break).
+
+Review of the trim against the gain
+-----------------------------------
+
+The tester's procedure was run on the model with the parameters measured at tt, and its code
+was set against the code that the gain search had committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The procedure nulls the DNL spikes at the first-cycle transitions, which fall where the
+       first-cycle and recirculating DAC gains agree with the gains, not where the first-cycle
+       gain is 2. At tt the first-cycle DAC gain sat 0.03 % and the recirculating one 0.066 %
+       below G − 1, so the procedure found 011101 while the gain search had committed 011111,
+       and committing 011101 would have put the tt gain error near 0.053 %.
+     - blocks trim_found or gain_error
+     - The two freeze switches are PMOS alone, which brings both DAC deficits under 0.012 %,
+       and the model takes the trim step on each side of the committed code. The committed
+       code is now the one the procedure finds.
+     - trim bench at tt; gain bench at every corner at that code.

@@ -19,7 +19,8 @@ module mdac_model (
     real gain_recirculating;
     real dac_gain_recirculating;
     real trim_code;
-    real trim_step;
+    real trim_step_down;
+    real trim_step_up;
     real threshold_top;
     real threshold_bottom;
     real settling_error;
@@ -67,7 +68,7 @@ module mdac_model (
         string       value;
         string       rest;
         real         number;
-        logic [10:0] seen;
+        logic [11:0] seen;
 
         seen = '0;
         file = $fopen(path, "r");
@@ -97,7 +98,8 @@ module mdac_model (
             else if (name == "gain_recirculating") begin index = 3; gain_recirculating = number; end
             else if (name == "dac_gain_recirculating") begin index = 4; dac_gain_recirculating = number; end
             else if (name == "trim_code") begin index = 5; trim_code = number; end
-            else if (name == "trim_step") begin index = 6; trim_step = number; end
+            else if (name == "trim_step_down") begin index = 6; trim_step_down = number; end
+            else if (name == "trim_step_up") begin index = 11; trim_step_up = number; end
             else if (name == "threshold_top") begin index = 7; threshold_top = number; end
             else if (name == "threshold_bottom") begin index = 8; threshold_bottom = number; end
             else if (name == "settling_error") begin index = 9; settling_error = number; end
@@ -109,7 +111,7 @@ module mdac_model (
         end
         $fclose(file);
         if (seen != '1)
-            $fatal(1, "mdac_model: %s: %0d of the 11 parameters given", path, $countones(seen));
+            $fatal(1, "mdac_model: %s: %0d of the 12 parameters given", path, $countones(seen));
         if (vref <= 0.0 || trim_code < 0.0 || trim_code > 63.0 || trim_code != $floor(trim_code)
             || noise_rms < 0.0)
             $fatal(1, "mdac_model: %s: vref, trim_code or noise_rms out of range", path);
@@ -122,11 +124,15 @@ module mdac_model (
     real gain_r;
     real dac_gain_r;
 
+    // The steps either side of trim_code differ, because the bridged array changes a different
+    // set of units at each code.
     task set_trim(input integer code);
-        gain_1     = gain_first + (code - trim_code) * trim_step;
-        dac_gain_1 = dac_gain_first + (code - trim_code) * trim_step;
-        gain_r     = gain_recirculating + (code - trim_code) * trim_step;
-        dac_gain_r = dac_gain_recirculating + (code - trim_code) * trim_step;
+        real change;
+        change = (code - trim_code) * (code < trim_code ? trim_step_down : trim_step_up);
+        gain_1     = gain_first + change;
+        dac_gain_1 = dac_gain_first + change;
+        gain_r     = gain_recirculating + change;
+        dac_gain_r = dac_gain_recirculating + change;
     endtask
 
     // Uniform draw in (0, 1) from a xorshift generator

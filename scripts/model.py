@@ -16,14 +16,15 @@ RAMP = ROOT / "build" / "verilator" / "model_ramp"
 RAMP_ICARUS = ROOT / "build" / "model_ramp.vvp"
 CONVERT = ROOT / "build" / "model_convert.vvp"
 KEYS = ("vref", "gain_first", "dac_gain_first", "gain_recirculating", "dac_gain_recirculating", "trim_code",
-        "trim_step", "threshold_top", "threshold_bottom", "settling_error", "noise_rms")
+        "trim_step_down", "trim_step_up", "threshold_top", "threshold_bottom", "settling_error", "noise_rms")
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
 def ideal_params(vref=0.8):
     """Parameters of an ideal stage at the untrimmed centre code."""
     return {"vref": vref, "gain_first": 2.0, "dac_gain_first": 1.0, "gain_recirculating": 2.0,
-            "dac_gain_recirculating": 1.0, "trim_code": 32, "trim_step": 0.0005,
+            "dac_gain_recirculating": 1.0, "trim_code": 32, "trim_step_down": 0.0005,
+            "trim_step_up": 0.0005,
             "threshold_top": vref / 4, "threshold_bottom": -vref / 4, "settling_error": 0.0, "noise_rms": 0.0}
 
 

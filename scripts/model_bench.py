@@ -24,8 +24,9 @@ UNTRIMMED = 0b100000
 SEED = 1
 
 # Code centres away from every transition, two of them off the middle common mode
-FRAMES = [(37, 0.8), (333, 0.9), (666, 0.7), (987, 0.8)]
-FRAMES_PER_RUN = 2
+# Three frames in one deck cost less simulator time than four in two decks, which the CI budget needs.
+FRAMES = [(37, 0.8), (500, 0.9), (987, 0.7)]
+FRAMES_PER_RUN = 3
 
 SINE_POINTS = 4096
 SINE_CYCLES = 67
@@ -156,7 +157,8 @@ def main():
     print(f"dac_gain_first = {params['dac_gain_first']:.6f}")
     print(f"gain_recirculating = {params['gain_recirculating']:.6f}")
     print(f"dac_gain_recirculating = {params['dac_gain_recirculating']:.6f}")
-    print(f"trim_step = {params['trim_step']:.3e}")
+    print(f"trim_step_down = {params['trim_step_down']:.3e}")
+    print(f"trim_step_up = {params['trim_step_up']:.3e}")
     print(f"threshold_top_mv = {params['threshold_top'] * 1e3:.3f}")
     print(f"threshold_bottom_mv = {params['threshold_bottom'] * 1e3:.3f}")
     print(f"settling_error = {params['settling_error']:.3e}")

@@ -103,15 +103,18 @@ def execute(planned, workers=2, timeout=3600):
     return {run.name: run for run in planned}
 
 
-def trim_step(gains):
-    """Change of gain per code, from a {code: gain} map of the lowest and highest code."""
-    low, high = min(gains), max(gains)
-    if low == high:
-        raise MeasureError("the trim step needs gains at two codes")
-    step = (gains[high] - gains[low]) / (high - low)
-    if step <= 0:
-        raise MeasureError(f"the gain falls by {-step:.3g} a code as the trim code rises")
-    return step
+def trim_steps(gains, code):
+    """Change of gain per code below and above CODE, from a {code: gain} map of CODE and its
+    neighbours. At the end of the range the one step found serves both sides."""
+    if code not in gains or len(gains) < 2:
+        raise MeasureError(f"the trim steps need the gain at code {code} and at a neighbour")
+    below, above = [c for c in gains if c < code], [c for c in gains if c > code]
+    steps = [(gains[code] - gains[max(below)]) / (code - max(below)) if below else None,
+             (gains[min(above)] - gains[code]) / (min(above) - code) if above else None]
+    down, up = steps[0] if steps[0] is not None else steps[1], steps[1] if steps[1] is not None else steps[0]
+    if down <= 0 or up <= 0:
+        raise MeasureError(f"the gain falls as the trim code rises (steps {down:.3g} and {up:.3g})")
+    return down, up
 
 
 def dac_gains(row, gain_first, gain_again):
@@ -195,14 +198,14 @@ def parameters(done, parts, vref, code=None):
                 params["gain_first"] = gains[trial]
                 params["gain_recirculating"] = recirculating_gain(rows)[0]
         params["trim_code"] = code
-        params["trim_step"] = trim_step(gains)
+        params["trim_step_down"], params["trim_step_up"] = trim_steps(gains, code)
         row = read_rows(str(done["dac"].folder / "dac.dat"), ["xp", "xn", "rp", "rn", "qp", "qn", "vr"])
         if len(row) != 1:
             raise MeasureError(f"{done['dac'].folder / 'dac.dat'} holds {len(row)} rows, one expected")
         params["vref"] = row[0]["vr"]
         params["dac_gain_first"], params["dac_gain_recirculating"] = dac_gains(
             row[0], params["gain_first"], params["gain_recirculating"])
-        notes.append("gains at the committed trim code, trim_step from its neighbours; vref is the reference "
+        notes.append("gains at the committed trim code, the trim steps to each neighbour; vref is the reference "
                      "that the pins carry, against which the DAC gains were measured")
 
     if "thresholds" in parts:
@@ -231,7 +234,7 @@ def measure(header, netlist, folder, parts=PARTS, workers=2):
 
     HEADER and NETLIST are the sign-off's $SIGNOFF_HEADER and $SIGNOFF_NETLIST. PARTS is any of:
       gain        benches/gain.sp at the committed trim code and its two neighbours, and
-                  benches/model_dac.sp: gain_first, gain_recirculating, trim_step, both DAC gains
+                  benches/model_dac.sp: gain_first, gain_recirculating, both trim steps, both DAC gains
                   and vref as the pins carry it
       thresholds  benches/comparator.sp at nominal devices: threshold_top, threshold_bottom
       settling    benches/model_settling.sp, the first-cycle steps of benches/settling.sp with

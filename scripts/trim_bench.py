@@ -46,7 +46,7 @@ def main(argv=None):
         notes.append(f"noise_rms set to the noise budget's {NOISE_RMS * 1e6:.0f} uV rms")
         model.write_params(folder / "trim.params", params, notes)
         supply_v = supply(done[f"gain_{committed:02d}"].log, "the gain deck")
-        for key in ("gain_first", "dac_gain_first", "gain_recirculating", "dac_gain_recirculating", "trim_step",
+        for key in ("gain_first", "dac_gain_first", "gain_recirculating", "dac_gain_recirculating", "trim_step_down", "trim_step_up",
                     "threshold_top", "threshold_bottom"):
             print(f"trim: model {key} {params[key]:.7g}", flush=True)
 

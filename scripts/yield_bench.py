@@ -65,13 +65,15 @@ def model_parameters(ratios, codes, thresholds, vref):
     Cf / (Cs + Cf). The switches' charge and the reference path, which the gain and DAC decks
     see, are left out."""
     low, code, high = codes
-    if not low < high or not low <= code <= high:
+    if not (low <= code <= high and low < high):
         raise MeasureError(f"trim codes {codes} are not in order")
     if not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
         raise MeasureError(f"Cs/Cf of {ratios} is not finite and positive")
-    step = (ratios[2] - ratios[0]) / (high - low)
-    if step <= 0:
-        raise MeasureError(f"Cs/Cf falls from {ratios[0]} at code {low} to {ratios[2]} at code {high}")
+    # Take one step for both sides at the ends of the trim range
+    down = (ratios[1] - ratios[0]) / (code - low) if code > low else (ratios[2] - ratios[1]) / (high - code)
+    up = (ratios[2] - ratios[1]) / (high - code) if high > code else down
+    if down <= 0 or up <= 0:
+        raise MeasureError(f"Cs/Cf does not rise over codes {codes}: {ratios}")
     top, bottom = thresholds
     if not (math.isfinite(top) and math.isfinite(bottom) and bottom < top):
         raise MeasureError(f"the lower threshold {bottom} V is not below the upper {top} V")
@@ -79,7 +81,7 @@ def model_parameters(ratios, codes, thresholds, vref):
     loss = 1 / (1 + (1 + ratio) / 10 ** (OPEN_LOOP_DB / 20))
     return {"vref": vref, "gain_first": (1 + ratio) * loss, "dac_gain_first": ratio * loss,
             "gain_recirculating": (1 + ratio) * loss, "dac_gain_recirculating": ratio * loss,
-            "trim_code": code, "trim_step": step * loss, "threshold_top": top, "threshold_bottom": bottom,
+            "trim_code": code, "trim_step_down": down * loss, "trim_step_up": up * loss, "threshold_top": top, "threshold_bottom": bottom,
             "settling_error": SETTLING_ERROR, "noise_rms": NOISE_RMS}
 
 
@@ -95,14 +97,8 @@ def code_density(hits, first=1, last=CODES - 2):
     if not isinstance(hits, (list, tuple)) or len(hits) != CODES or any(
             not isinstance(count, int) or count < 0 for count in hits):
         raise MeasureError(f"a histogram of {CODES} counts of at least 0 was expected")
-    if not 0 <= first < last < CODES:
-        raise MeasureError(f"codes {first} to {last} are not a range of the histogram")
-    window = hits[first:last + 1]
-    mean = sum(window) / len(window)
-    if mean <= 0:
-        raise MeasureError(f"no hits on codes {first} to {last}")
-    dnl = [count / mean - 1 for count in window]
-    missing = [code for code, count in enumerate(window, start=first) if count == 0]
+    dnl, _ = model.dnl_inl(hits, first, last)
+    missing = [code for code in range(first, last + 1) if hits[code] == 0]
     return dnl, missing
 
 

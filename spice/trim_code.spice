@@ -1,6 +1,6 @@
 * Committed trim code
 
-* Set the production trim, found by make trim-search on 2026-12-21
+* Set the production trim, found by the tester's procedure on the model at tt (make trim) on 2026-12-21
 .param trim_code = 31
 
 * Split the code into pin levels

@@ -88,7 +88,8 @@ def test_clocked_model_and_ramp_agree(tmp_path):
     print("model: clocked model against the ramp, non-ideal stage")
     params = stage(gain_first=2.004, dac_gain_first=1.003, gain_recirculating=1.998,
                    dac_gain_recirculating=0.999, threshold_top=0.23, threshold_bottom=-0.17,
-                   settling_error=0.001, trim_code=30, trim_step=0.0004)
+                   settling_error=0.001, trim_code=30, trim_step_down=0.0004,
+                   trim_step_up=0.0003)
     inputs = [-0.7713, -0.4, -0.2201, -0.05, 0.0703, 0.2209, 0.4444, 0.77]
     codes = model.convert(params, 33, inputs, 1, tmp_path / "clocked")
     fast = []
@@ -98,14 +99,15 @@ def test_clocked_model_and_ramp_agree(tmp_path):
     assert codes == fast
 
 
-def test_trim_code_moves_the_gain(tmp_path):
-    print("model: trim code against gain")
-    # Eight steps of 0.00125 null a Cs/Cf of 0.99 at code 40, in every cycle because the same
-    # Cs serves them all
-    params = stage(gain_first=1.99, dac_gain_first=0.99, gain_recirculating=1.99, dac_gain_recirculating=0.99,
-                   trim_step=0.00125)
+@pytest.mark.parametrize("ratio, code", [(0.99, 40), (1.01, 12)])
+def test_trim_code_moves_the_gain(tmp_path, ratio, code):
+    # Eight steps of 0.00125 up null a Cs/Cf of 0.99 at code 40, and twenty steps of 0.0005 down
+    # null 1.01 at code 12, in every cycle because the same Cs serves them all
+    print(f"model: trim code {code} against Cs/Cf = {ratio}")
+    params = stage(gain_first=1 + ratio, dac_gain_first=ratio, gain_recirculating=1 + ratio,
+                   dac_gain_recirculating=ratio, trim_step_down=0.0005, trim_step_up=0.00125)
     points = 1024 * 128
-    hits = model.histogram(params, 40, -VREF, VREF, points, 1, tmp_path)
+    hits = model.histogram(params, code, -VREF, VREF, points, 1, tmp_path)
     dnl = absolute_dnl(hits, -VREF, VREF, points)
     assert max(abs(value) for value in dnl[1:1023]) < 0.04
 

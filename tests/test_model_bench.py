@@ -127,25 +127,26 @@ def test_worst_dnl_leaves_out_the_end_codes():
 
 def finished_frames(folder, pairs):
     done = {}
-    for index in range(0, len(pairs), 2):
-        run = model_bench.model_params.Run(f"frames_{index // 2}", "", folder / f"frames_{index // 2}")
-        convert_table(run.folder / "convert.dat", pairs[index:index + 2])
+    size = model_bench.FRAMES_PER_RUN
+    for index in range(0, len(pairs), size):
+        run = model_bench.model_params.Run(f"frames_{index // size}", "", folder / f"frames_{index // size}")
+        convert_table(run.folder / "convert.dat", pairs[index:index + size])
         done[run.name] = run
     return done
 
 
 def test_transistor_codes_in_frame_order(tmp_path):
     pairs = [(model_bench.code_centre(code, VREF), code + shift)
-             for (code, _), shift in zip(model_bench.FRAMES, (0, 1, -1, 0))]
+             for (code, _), shift in zip(model_bench.FRAMES, (0, 1, -1))]
     found = model_bench.transistor_codes(finished_frames(tmp_path, pairs), VDD)
-    assert [code for _, code in found] == [37, 334, 665, 987]
+    assert [code for _, code in found] == [37, 501, 986]
     assert [x for x, _ in found] == pytest.approx([x for x, _ in pairs], abs=1e-8)
 
 
 def test_a_missing_frame_fails(tmp_path):
     pairs = [(model_bench.code_centre(code, VREF), code) for code, _ in model_bench.FRAMES]
     done = finished_frames(tmp_path, pairs)
-    convert_table(done["frames_1"].folder / "convert.dat", pairs[2:3])
+    convert_table(done["frames_0"].folder / "convert.dat", pairs[0:2])
     with pytest.raises(MeasureError):
         model_bench.transistor_codes(done, VDD)
 
@@ -167,9 +168,9 @@ def test_frame_decks_take_the_inputs_and_the_supplied_core(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mdac_core a b\n.ends mdac_core\n")
     planned = model_bench.frame_runs(tmp_path / "header.spice", netlist, tmp_path, VREF)
-    assert [run.name for run in planned] == ["frames_0", "frames_1"]
-    deck = planned[1].deck
-    assert f".param x0={model_bench.code_centre(666, VREF):.9g}" in deck and ".param cm1=0.8" in deck
-    assert ".param frames=2" in deck
+    assert [run.name for run in planned] == ["frames_0"]
+    deck = planned[0].deck
+    assert f".param x2={model_bench.code_centre(987, VREF):.9g}" in deck and ".param cm1=0.9" in deck
+    assert ".param frames=3" in deck
     assert ".subckt adc_top" in deck and ".subckt adc_analog" in deck and ".subckt sequencer" in deck
     assert ".subckt mdac_core" not in deck

@@ -42,15 +42,18 @@ def test_neighbours_stay_in_range():
         model_params.neighbours(64)
 
 
-def test_trim_step_from_the_outer_codes():
-    assert model_params.trim_step({30: 1.9990, 31: 2.0, 32: 2.0010}) == pytest.approx(0.0010)
-    assert model_params.trim_step({0: 2.0, 1: 2.0005}) == pytest.approx(0.0005)
+def test_trim_steps_to_each_neighbour():
+    assert model_params.trim_steps({30: 1.9990, 31: 2.0, 32: 2.0004}, 31) == pytest.approx((0.0010, 0.0004))
+    assert model_params.trim_steps({30: 1.9996, 31: 2.0, 32: 2.0010}, 31) == pytest.approx((0.0004, 0.0010))
+    assert model_params.trim_steps({0: 2.0, 1: 2.0005}, 0) == pytest.approx((0.0005, 0.0005))
+    assert model_params.trim_steps({62: 2.0, 63: 2.0005}, 63) == pytest.approx((0.0005, 0.0005))
 
 
-@pytest.mark.parametrize("gains", [{30: 2.001, 31: 2.0, 32: 1.999}, {31: 2.0}])
-def test_trim_step_refuses_a_falling_or_single_gain(gains):
+@pytest.mark.parametrize("gains", [{30: 2.001, 31: 2.0, 32: 2.001}, {30: 1.999, 31: 2.0, 32: 1.9995}, {31: 2.0},
+                                   {30: 1.999, 32: 2.001}])
+def test_trim_steps_refuse_a_falling_or_single_gain(gains):
     with pytest.raises(MeasureError):
-        model_params.trim_step(gains)
+        model_params.trim_steps(gains, 31)
 
 
 def test_dac_gains_recover_known_values():
@@ -213,7 +216,7 @@ def test_parameters_from_finished_runs(tmp_path):
     assert params["trim_code"] == 31
     assert params["gain_first"] == pytest.approx(2.00025)
     assert params["gain_recirculating"] == pytest.approx(1.999)
-    assert params["trim_step"] == pytest.approx(0.0005)
+    assert params["trim_step_down"] == pytest.approx(0.0005) and params["trim_step_up"] == pytest.approx(0.0005)
     assert params["dac_gain_first"] == pytest.approx(1.0003)
     assert params["dac_gain_recirculating"] == pytest.approx(0.9991)
     assert params["vref"] == pytest.approx(0.7993)

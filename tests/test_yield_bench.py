@@ -133,7 +133,12 @@ def test_unit_ratio_gives_the_ideal_gains_less_the_ota_loss():
     loss = 1 / (1 + 2 / 10 ** (yield_bench.OPEN_LOOP_DB / 20))
     assert params["gain_first"] == pytest.approx(2 * loss) and params["gain_recirculating"] == params["gain_first"]
     assert params["dac_gain_first"] == pytest.approx(loss)
-    assert params["trim_step"] == pytest.approx(0.0005 * loss)
+    assert params["trim_step_down"] == pytest.approx(0.0005 * loss)
+    assert params["trim_step_up"] == pytest.approx(0.0005 * loss)
+    uneven = yield_bench.model_parameters([0.998, 1.0, 1.0012], (27, 31, 35), (0.2, -0.2), 0.8)
+    assert uneven["trim_step_down"] == pytest.approx(0.0005 * loss) and uneven["trim_step_up"] == pytest.approx(0.0003 * loss)
+    edge = yield_bench.model_parameters([1.0, 1.0, 1.002], (0, 0, 4), (0.2, -0.2), 0.8)
+    assert edge["trim_step_down"] == edge["trim_step_up"] == pytest.approx(0.0005 * loss)
     assert params["trim_code"] == 31
     model.check_params(params)
 

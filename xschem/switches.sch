@@ -46,30 +46,18 @@ C {devices/ipin.sym} -400 1520 0 0 {name=p38 lab=insb}
 C {devices/iopin.sym} -400 1560 0 0 {name=p39 lab=vdd}
 C {devices/iopin.sym} -400 1600 0 0 {name=p40 lab=vss}
 T {Side p} 200 80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M1 W=5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l1 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l2 sig_type=std_logic lab=vcmi}
-C {devices/lab_pin.sym} 380 200 2 0 {name=l3 sig_type=std_logic lab=s1e}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 460 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 200 0 0 {name=M2 W=10 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 170 0 0 {name=l5 sig_type=std_logic lab=vcmi}
 C {devices/lab_pin.sym} 940 230 0 0 {name=l6 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 900 200 2 0 {name=l7 sig_type=std_logic lab=s1eb}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 980 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 200 0 0 {name=M3 W=5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1460 170 0 0 {name=l9 sig_type=std_logic lab=csap}
-C {devices/lab_pin.sym} 1460 230 0 0 {name=l10 sig_type=std_logic lab=vcmi}
-C {devices/lab_pin.sym} 1420 200 2 0 {name=l11 sig_type=std_logic lab=pse}
-C {devices/lab_pin.sym} 1460 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 1500 150 0 0 0.2 0.2 {}
+T {PMOS alone: an NMOS half opened 0.3 ns after it and the kick settled at signal-dependent rates before the freeze} 980 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 200 0 0 {name=M4 W=10 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 170 0 0 {name=l13 sig_type=std_logic lab=vcmi}
 C {devices/lab_pin.sym} 1980 230 0 0 {name=l14 sig_type=std_logic lab=csap}
 C {devices/lab_pin.sym} 1940 200 2 0 {name=l15 sig_type=std_logic lab=pseb}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 2020 150 0 0 0.2 0.2 {}
+T {PMOS alone: an NMOS half opened 0.3 ns after it and the kick settled at signal-dependent rates before the freeze} 2020 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 200 0 0 {name=M5 W=5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2500 170 0 0 {name=l17 sig_type=std_logic lab=csap}
 C {devices/lab_pin.sym} 2500 230 0 0 {name=l18 sig_type=std_logic lab=vgp}
@@ -191,30 +179,18 @@ C {devices/lab_pin.sym} 6100 460 2 0 {name=l95 sig_type=std_logic lab=ins}
 C {devices/lab_pin.sym} 6140 460 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {comparator load only: Ron 2.5 kohm at ss_cold} 6180 410 0 0 0.2 0.2 {}
 T {Side n} 200 600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 720 0 0 {name=M25 W=5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 690 0 0 {name=l97 sig_type=std_logic lab=vgn}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l98 sig_type=std_logic lab=vcmi}
-C {devices/lab_pin.sym} 380 720 2 0 {name=l99 sig_type=std_logic lab=s1e}
-C {devices/lab_pin.sym} 420 720 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 460 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 720 0 0 {name=M26 W=10 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 690 0 0 {name=l101 sig_type=std_logic lab=vcmi}
 C {devices/lab_pin.sym} 940 750 0 0 {name=l102 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 900 720 2 0 {name=l103 sig_type=std_logic lab=s1eb}
 C {devices/lab_pin.sym} 940 720 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 980 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 720 0 0 {name=M27 W=5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1460 690 0 0 {name=l105 sig_type=std_logic lab=csan}
-C {devices/lab_pin.sym} 1460 750 0 0 {name=l106 sig_type=std_logic lab=vcmi}
-C {devices/lab_pin.sym} 1420 720 2 0 {name=l107 sig_type=std_logic lab=pse}
-C {devices/lab_pin.sym} 1460 720 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 1500 670 0 0 0.2 0.2 {}
+T {PMOS alone: an NMOS half opened 0.3 ns after it and the kick settled at signal-dependent rates before the freeze} 980 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 720 0 0 {name=M28 W=10 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 690 0 0 {name=l109 sig_type=std_logic lab=vcmi}
 C {devices/lab_pin.sym} 1980 750 0 0 {name=l110 sig_type=std_logic lab=csan}
 C {devices/lab_pin.sym} 1940 720 2 0 {name=l111 sig_type=std_logic lab=pseb}
 C {devices/lab_pin.sym} 1980 720 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {Ron 2.5 kohm at vcmi, ss_cold; no larger, for low injection} 2020 670 0 0 0.2 0.2 {}
+T {PMOS alone: an NMOS half opened 0.3 ns after it and the kick settled at signal-dependent rates before the freeze} 2020 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 720 0 0 {name=M29 W=5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2500 690 0 0 {name=l113 sig_type=std_logic lab=csan}
 C {devices/lab_pin.sym} 2500 750 0 0 {name=l114 sig_type=std_logic lab=vgn}

@@ -98,7 +98,7 @@ Each conversion frame is 80 cycles of the 8 MHz clock (10 µs). In S1 the input 
 | output | 38 | DOUT registered, EOC high |
 | idle | 39-79 | OTA reset, input tracked |
 
-The sample is taken at one instant, the freeze. At the end of S1 the freeze is the opening of the switch that resets the summing node vg to VCMI, while Cs stays joined to vg. The trim bridges are released on the same edge, the bottom plates open at least 2 ns later, then the OTA reset is released, and only then do the DAC and the Cf-to-output switches close. Each later sampling phase ends with the opening of the switch that holds the Cs top plate at VCMI, followed by the Cs-to-output switch, and then the Cs-to-vg and DAC switches close. Each step is started by the gate of the step before it. The comparator strobe ends in the middle of its cycle, the comparators track only in sampling phases and in idle, and the CMFB clocks change only with the amplification phase in a conversion, so no edge falls in the 50 ns before a freeze.
+The sample is taken at one instant, the freeze. At the end of S1 the freeze is the opening of the switch that resets the summing node vg to VCMI, while Cs stays joined to vg. The bottom plates open at least 2 ns later, then the trim bridges are released, the OTA reset release follows from that, and only then do the DAC and the Cf-to-output switches close. Both freeze switches are PMOS alone, because the two halves of a transmission gate opened 0.3 ns apart and the freeze caught the kick of the first. Each later sampling phase ends with the opening of the switch that holds the Cs top plate at VCMI, followed by the Cs-to-output switch, and then the Cs-to-vg and DAC switches close. Each step is started by the gate of the step before it. The comparator strobe ends in the middle of its cycle, the comparators track only in sampling phases and in idle, and the CMFB clocks change only with the amplification phase in a conversion, so no edge falls in the 50 ns before a freeze.
 
 After RST_N rises the sequencer waits 40 idle cycles before the first S1, so the common-mode feedback has settled when A1 starts. In simulation, hold RST_N low across at least one rising clock edge, because Icarus sees no falling edge on a reset that is low from time zero.
 
@@ -116,10 +116,10 @@ Every bench is a plain ngspice deck in benches/, run by signoff at the corners t
 | startup | the whole circuit from 0 V on every node, supply ramped in 2 µs, first conversion judged | error_lsb |
 | power | the whole circuit over a full frame with an input near full scale | total_mw |
 | phases | the sequencer driving the phase generator and switches for one frame; no row names it, so only `signoff sim signoff/adc.toml phases` runs it | order and gaps of every switch group, quiet window before each freeze, switch resistance |
-| trim_search | the gain deck over the trim codes, successive approximation at tt; `make trim-search` runs it and writes its code into spice/trim_code.spice | trim_code |
+| trim_search | the gain deck over the trim codes, successive approximation at tt for the code whose first-cycle gain is nearest 2; `make trim-search` runs it | trim_code |
 | skew | the gain deck with the switch gates driven at the phase generator's own edge times, each edge that is not a freeze moved by ±1 ns; `make skew` runs it at ss_cold and ff_hot | change of first-cycle and recirculating gain per edge |
 | model | the model's parameters from the gain deck at the committed code and its neighbours, a DAC deck, the comparator thresholds, the settling deck and .noise, then four DC inputs on the whole circuit and on the model, a sine and a code-density ramp on the model | agree_lsb, sndr_db, dnl_untrimmed_lsb, the parameters |
-| trim | the tester's code-density trim procedure on the model, with the gains and thresholds measured at tt | code_delta, code_found, the spikes at the code found |
+| trim | the tester's code-density trim procedure on the model, with the gains and thresholds measured at tt; `make trim` runs it and writes the code it finds into spice/trim_code.spice | code_delta, code_found, the spikes at the code found |
 | yield | per mismatch sample, Cs/Cf of the extracted array at three codes and both comparator thresholds, then the model trimmed by the tester's procedure and its DNL over full scale | dnl_pass, dnl_lsb, code_found, cs_cf_ratio, thresholds |
 | source_impedance | the gain deck with the input driven through 100 Ω to 100 kΩ; `make source-impedance` runs it at every corner, with the convert deck at 100 kΩ at ss_cold (source_convert) | error_pct at each resistance |
 | logic | the sequencer in Icarus over every decision pattern in both modes, the one-to-one codes, the stuck-at coverage of the all-codes test and TEST toggled in every tick, then the reset test; `make logic-bench` runs it too (doc/logic.rst) | failures, unknown_outputs, unique_codes_normal, unique_codes_test, coverage_normal_pct, coverage_test_pct, coverage_decoders_normal_pct, coverage_decoders_test_pct |
