@@ -39,39 +39,44 @@ Figures of `.ci/run (signoff run on each configuration)` on signoff/adc.toml, 20
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |
 |---|---|---|---|---|---|---|
-| gain_error | ≤ 0.05 % | 0.00586 | 0.01829 | 0.00971 | extracted mdac_core | yes |
-| trim_found | ≤ 0 codes |  |  |  |  | not measured |
+| gain_error | ≤ 0.05 % | 0.02157 | 0.01814 | 0.01614 | extracted mdac_core | yes |
+| trim_found | ≤ 0 codes | 0 |  |  | the model with parameters from the extracted core | yes |
 | settling | ≤ 0.25 LSB |  | 0.0019 |  | extracted mdac_core | yes |
 | phase_margin | ≥ 60 deg | 83.14 | 87.94 | 79.02 | schematic | yes |
 | comparator_offset_top | ≤ 12 mV, sigma of 50 samples |  | 5.39 |  | schematic | yes |
 | comparator_offset_bottom | ≤ 12 mV, sigma of 50 samples |  | 5.38 |  | schematic | yes |
-| dnl_yield | ≥ 0.95, mean of 200 samples |  |  |  |  | not measured |
+| dnl_yield | ≥ 0.95, mean of 200 samples | 1 |  |  | the model with the extracted array | yes |
 | power | ≤ 2.0 mW | 0.6689 |  |  | extracted mdac_core | yes |
-| sndr (stretch) | ≥ 58 dB |  |  |  |  | not measured |
-| dnl_untrimmed (stretch) | ≤ 1 LSB |  |  |  |  | not measured |
+| sndr (stretch) | ≥ 58 dB | 61.33 | 61.3 | 61.33 | the model with parameters from the extracted core | yes |
+| dnl_untrimmed (stretch) | ≤ 1 LSB | 0.07 | 0.062 | 0.051 | the model with parameters from the extracted core | yes |
 | conversion_tt | ≤ 1 LSB | 1 |  |  | extracted mdac_core | yes |
 | conversion | ≤ 1 LSB | 1 | 1 | 1 | extracted mdac_core | yes |
 | startup | ≤ 1 LSB | 0 | 0 | 0 | extracted mdac_core | yes |
 | pm_hold | ≥ 45 deg | 68.47 | 75.25 | 62.53 | schematic | yes |
 | pm_cmfb | ≥ 45 deg | 107 | 113.1 | 98.89 | schematic | yes |
-| model_agreement | ≤ 1 LSB |  |  |  |  | not measured |
-| logic_bench | ≤ 0 |  |  |  |  | not measured |
-| logic_reset | ≤ 0 |  |  |  |  | not measured |
-| flow_violations | ≤ 0 |  |  |  |  | not measured |
-| slack_slow | ≥ 0 ns |  |  |  |  | not measured |
-| slack_fast | ≥ 0 ns |  |  |  |  | not measured |
+| model_agreement | ≤ 1 LSB | 1 | 1 | 0 | the model with parameters from the extracted core | yes |
+| logic_bench | ≤ 0 | 0 |  |  | RTL in Icarus | yes |
+| logic_reset | ≤ 0 | 0 |  |  | RTL in Icarus | yes |
+| flow_violations | ≤ 0 | 0 |  |  | routed sequencer | yes |
+| slack_slow | ≥ 0 ns | 0.5783 |  |  | routed sequencer | yes |
+| slack_fast | ≥ 0 ns | 0.1063 |  |  | routed sequencer | yes |
 
-Every figure that the bench runs of the same sign-off run printed (comparator: its first mismatch sample):
+Every figure that the bench runs of the same sign-off run printed (comparator and yield: their first mismatch sample):
 
 | Bench | Corner | Figures |
 |---|---|---|
 | stability | tt | supply_v = 1.8, pm_amp_deg = 83.14, pm_hold_deg = 68.47, pm_cmfb_deg = 107, a0_db = 95.4, gbw_mhz = 47, ota_ua = 283.9, fu_amp_mhz = 31.58, fu_hold_mhz = 59.73, fu_cmfb_mhz = 11.49, cm_search_mv = 0.06022 |
-| gain | tt | recirculating_gain = 2, recirculating_error_pct = 0.01036, gain = 2, error_pct = 0.00586, vcmi_swing_mv = 4.085 |
+| gain | tt | recirculating_gain = 1.999, recirculating_error_pct = 0.03765, gain = 2, error_pct = 0.02157, vcmi_swing_mv = 3.64 |
 | settling | ss_cold | error_lsb = 0.0019 |
 | comparator | ss_cold, sample 1 | offset_top_mv = -0.9033, offset_bottom_mv = 7.446, cm_shift_mv = 2.1, decide_ns = 1.33 |
 | power | tt | total_mw = 0.6689 |
 | convert | tt | error_lsb = 1 |
 | startup | tt | error_lsb = 0 |
+| model | tt | frame0_transistor_code = 37, frame0_model_code = 37, frame1_transistor_code = 500, frame1_model_code = 500, frame2_transistor_code = 988, frame2_model_code = 987, supply_v = 1.8, vref_v = 0.7993, gain_first = 2, dac_gain_first = 0.9996, gain_recirculating = 1.999, dac_gain_recirculating = 0.9991, trim_step_down = 0.00052, trim_step_up = 0.0004171, threshold_top_mv = 196.4, threshold_bottom_mv = -196.4, settling_error = 5.095e-07, noise_uv = 78.1, agree_lsb = 1, sndr_db = 61.33, dnl_untrimmed_lsb = 0.07 |
+| trim | tt | code_found = 31, code_delta = 0, spike_low_lsb = 0.0206, spike_high_lsb = 0.0392, null_in_range = 1, conversions = 6.424e+05, supply_v = 1.8 |
+| yield | tt at 1.62, sample 1 | dnl_pass = 1, dnl_lsb = 0.0782, missing_codes = 0, code_found = 32, cs_cf_ratio = 0.9998, threshold_top_mv = 201.4, threshold_bottom_mv = -196.7, supply_v = 1.62 |
+| logic | tt | failures = 0, unknown_outputs = 0, unique_codes_normal = 2, unique_codes_test = 19, coverage_normal_pct = 83.64, coverage_test_pct = 90.91, coverage_decoders_normal_pct = 87.67, coverage_decoders_test_pct = 93.15, frames = 6.215e+04, reset_samples = 1161 |
+| flow | tt | router_drc = 0, layout_drc = 0, antenna = 0, slow_setup_slack_ns = 47.72, slow_hold_slack_ns = 0.5783, slow_setup_violations = 0, slow_hold_violations = 0, slow_slew_violations = 0, slow_cap_violations = 0, slow_fanout_violations = 0, slow_unconstrained = 0, fast_setup_slack_ns = 49.02, fast_hold_slack_ns = 0.1063, fast_setup_violations = 0, fast_hold_violations = 0, fast_slew_violations = 0, fast_cap_violations = 0, fast_fanout_violations = 0, fast_unconstrained = 0, violations = 0, slack_slow_ns = 0.5783, slack_fast_ns = 0.1063 |
 
 Figures of `.ci/run (signoff run on each configuration)` on signoff/mdac_core.toml, 2026-12-21 (its spec/values.csv). A blank cell was not measured; signoff/pending says why.
 
@@ -81,7 +86,7 @@ Figures of `.ci/run (signoff run on each configuration)` on signoff/mdac_core.to
 
 Layout checks of the same run: drc pass, lvs pass, pex pass. Areas: cmfb 1,501 µm², caparray 22,235 µm², ota 7,346 µm², mdac_core 43,045 µm².
 
-Their checks took 17.9 minutes on a machine of 8 cores.
+Their checks took 24.9 minutes on a machine of 8 cores.
 
 <!-- end of results -->
 
