@@ -233,8 +233,14 @@ Skew runs (open at ff_hot)
    bridge release were tried: in the freeze's gate depth (0.094 % for a 1 ns lead), with the
    OTA reset (the closing switches overlapped the release, V5 of the design review), and
    after the bottom plates with the OTA reset started from it (0.0144 %). The cause of the
-   remaining ff_hot sensitivity is not found yet, and it stays on the pending list. These
-   runs were made before the freeze switches became PMOS alone.
+   remaining ff_hot sensitivity is not found yet, and it stays on the pending list. With the
+   PMOS-only freeze switches the ff_hot run was repeated (signoff sim at ff_hot, 36 moved
+   edges): the first-cycle gain moves by 0.0150 % for bottom plates 1 ns earlier, 0.0137 % for
+   a bridge release 0.9 ns later and 0.0070 % for bottom plates 0.4 ns later, and the
+   recirculating gain by at most 0.00014 %, so the switch change did not touch it. The trim
+   units are charged until their bridges are released, after the bottom plates have opened,
+   while Cs and Cf are frozen at the vg switch, so kicks between the two instants reach the trim
+   units alone. That is the likely path, not yet shown by a run.
 
 VCMI swing (open)
    The bias block holds about 22 pF of MIM on VCMI. The charge that pse returns at each A-to-S
