@@ -1,4 +1,4 @@
-"""Tests of the command benches' deck helpers."""
+"""Tests of the command benches' deck composition."""
 import pathlib
 import sys
 
