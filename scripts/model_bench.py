@@ -41,7 +41,7 @@ def code_centre(code, vref):
 
 
 def frame_runs(header, netlist, folder, vref):
-    """The transistor decks, FRAMES_PER_RUN frames each, so that they can run side by side."""
+    """The transistor decks, FRAMES_PER_RUN frames each."""
     planned = []
     for first in range(0, len(FRAMES), FRAMES_PER_RUN):
         group = FRAMES[first:first + FRAMES_PER_RUN]
@@ -117,11 +117,12 @@ def main():
         vdd = logic_supply(None)
         code = committed_code()
 
-        # Run the transistor frames and the block benches side by side
+        # Run the transistor frames, then the block benches
+        # One deck at a time, because the sign-off already runs a bench on every core.
         planned = frame_runs(header, netlist, folder, vref) + model_params.runs(model_params.PARTS, header, netlist,
                                                                                  folder, code)
-        print(f"model: {len(planned)} decks, 2 at a time, trim code {code:06b}", flush=True)
-        done = model_params.execute(planned, workers=2)
+        print(f"model: {len(planned)} decks, one at a time, trim code {code:06b}", flush=True)
+        done = model_params.execute(planned, workers=1)
         params, notes = model_params.parameters(done, model_params.PARTS, vref, code)
         model.write_params(folder / "model.params", params, notes)
         supply_v = supply(done["frames_0"].log, "the transistor frames")

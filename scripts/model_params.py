@@ -80,7 +80,7 @@ def runs(parts, header, netlist, folder, code=None):
     return planned
 
 
-def execute(planned, workers=2, timeout=3600):
+def execute(planned, workers=1, timeout=3600):
     """Run every deck, WORKERS at a time in the order given; any failed run is an error,
     reported once all have ended."""
     failures = []
@@ -229,7 +229,7 @@ def parameters(done, parts, vref, code=None):
     return model.check_params(params), notes
 
 
-def measure(header, netlist, folder, parts=PARTS, workers=2):
+def measure(header, netlist, folder, parts=PARTS, workers=1):
     """Measure the model's parameters at the sign-off's corner and write FOLDER/model.params.
 
     HEADER and NETLIST are the sign-off's $SIGNOFF_HEADER and $SIGNOFF_NETLIST. PARTS is any of:
