@@ -40,7 +40,8 @@ def main(argv=None):
 
         # measure gains, trim step and thresholds on the sign-off's netlist
         planned = model_params.runs(PARTS, header, netlist, folder / "blocks", committed)
-        done = model_params.execute(planned, workers=1)
+        # Run two decks at a time to shorten the cf_short_trim fault run, which waits on this bench
+        done = model_params.execute(planned, workers=2)
         params, notes = model_params.parameters(done, PARTS, model_params.corner_vref(header), committed)
         params["noise_rms"] = NOISE_RMS
         notes.append(f"noise_rms set to the noise budget's {NOISE_RMS * 1e6:.0f} uV rms")
