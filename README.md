@@ -86,7 +86,7 @@ Figures of `.ci/run (signoff run on each configuration)` on signoff/mdac_core.to
 
 Layout checks of the same run: drc pass, lvs pass, pex pass. Areas: cmfb 1,501 µm², caparray 22,235 µm², ota 7,346 µm², mdac_core 43,045 µm².
 
-Their checks took 29.8 minutes on a machine of 8 cores.
+Their checks took 24.5 minutes on a machine of 8 cores.
 
 <!-- end of results -->
 
@@ -138,7 +138,7 @@ The MDAC core has a configuration of its own, signoff/mdac_core.toml, which chec
 
 Two configurations in analysis/ run once outside CI. `make crossings` runs the stability, gain, comparator, phases and startup benches at the crossings of the specification's ranges (slow transistors with fast passives, fast with slow, slow and hot, fast and cold at 1.98 V, typical at 1.98 V). `make mismatch` runs the gain bench over 20 mismatch samples at tt.
 
-The results section gives the time of the sign-off runs. Three runs of the whole `.ci/run` on clean clones of this design, from package installation to the pending list, took 25.5, 28.1 and 29.9 minutes with 8 cores, from the time stamps of their logs. The figures above are those of the last of them. The last run spent 6 minutes on the faults because the trim bench then ran its decks one at a time; it now runs two at a time again, as in the 28.1-minute run. The benches run in parallel, and the convert bench at each corner is the longest single run. The simulations take about 170 minutes of CPU time in all (the model bench about 14 minutes a corner, the convert bench about 17, the 200 yield samples about 14 together), so a machine of 2 cores needs about 90 minutes.
+The results section gives the time of the sign-off runs. Four runs of the whole `.ci/run` on clean clones of this design, from package installation to the pending list, took 25.5, 28.1, 29.9 and 25.2 minutes with 8 cores, from the time stamps of their logs. The figures above are those of the last of them, on the final sources. The 29.9-minute run spent 6 minutes on the faults, because its trim bench ran one deck at a time. The benches run in parallel, and the convert bench at each corner is the longest single run. The simulations take about 170 minutes of CPU time in all (the model bench about 14 minutes a corner, the convert bench about 17, the 200 yield samples about 14 together), so a machine of 2 cores needs about 90 minutes.
 
 ## Pins
 
