@@ -58,7 +58,15 @@ def check_parts(parts):
 
 def runs(parts, header, netlist, folder, code=None):
     """The decks that PARTS need, on the sign-off's header and netlist, at trim code CODE
-    (default: the committed code)."""
+    (default: the committed code), each in a folder of its own under FOLDER. PARTS is any of:
+      gain        benches/gain.sp at the trim code and its two neighbours, and benches/model_dac.sp:
+                  gain_first, gain_recirculating, both trim steps, both DAC gains and vref as the
+                  pins carry it
+      thresholds  benches/comparator.sp at nominal devices: threshold_top, threshold_bottom
+      settling    benches/model_settling.sp, the first-cycle steps of benches/settling.sp with
+                  digit 2 and 0: settling_error
+      noise       benches/model_noise.sp: noise_rms, an estimate from .noise
+    Run them with execute, and turn the finished runs into parameters with parameters."""
     parts = check_parts(parts)
     code = committed_code() if code is None else code
     folder = pathlib.Path(folder)
@@ -227,28 +235,3 @@ def parameters(done, parts, vref, code=None):
               flush=True)
         notes.append(NOISE_NOTE)
     return model.check_params(params), notes
-
-
-def measure(header, netlist, folder, parts=PARTS, workers=1):
-    """Measure the model's parameters at the sign-off's corner and write FOLDER/model.params.
-
-    HEADER and NETLIST are the sign-off's $SIGNOFF_HEADER and $SIGNOFF_NETLIST. PARTS is any of:
-      gain        benches/gain.sp at the committed trim code and its two neighbours, and
-                  benches/model_dac.sp: gain_first, gain_recirculating, both trim steps, both DAC gains
-                  and vref as the pins carry it
-      thresholds  benches/comparator.sp at nominal devices: threshold_top, threshold_bottom
-      settling    benches/model_settling.sp, the first-cycle steps of benches/settling.sp with
-                  digit 2 and 0: settling_error
-      noise       benches/model_noise.sp: noise_rms, an estimate from .noise
-    Every part left out keeps its ideal value from model.ideal_params. The decks run WORKERS at a time,
-    each in a folder of its own under FOLDER. Returns the parameters as a dict; a failed run raises
-    MeasureError."""
-    parts = check_parts(parts)
-    folder = pathlib.Path(folder)
-    vref = corner_vref(header)
-    done = execute(runs(parts, header, netlist, folder), workers)
-    params, notes = parameters(done, parts, vref)
-    model.write_params(folder / "model.params", params, notes)
-    print(f"model_params: {folder / 'model.params'} written", flush=True)
-    return params
-
