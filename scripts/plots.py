@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots from the real-number model."""
 import argparse
-import math
 import pathlib
 import sys
 import tempfile
@@ -16,12 +15,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model  # noqa: E402
+import model_bench  # noqa: E402
 from decks import committed_code  # noqa: E402
 from tables import MeasureError  # noqa: E402
 
 HITS_PER_CODE = 256
-RECORD = 4096
-CYCLES = 131
 SIZE = (6.4, 3.6)
 
 
@@ -56,22 +54,20 @@ def linearity(params, code, folder, out, caption):
 
 
 def spectrum(params, code, folder, out, caption):
-    """Output spectrum of a coherent sine at -0.5 dBFS."""
-    vref = params["vref"]
-    amplitude = vref * 10 ** (-0.5 / 20)
-    inputs = [amplitude * math.sin(2 * math.pi * CYCLES * n / RECORD) for n in range(RECORD)]
-    codes = numpy.array(model.convert(params, code, inputs, 1, folder / "sine"), dtype=float)
-    power = numpy.abs(numpy.fft.rfft(codes - codes.mean())) ** 2
-    signal = power[CYCLES]
-    rest = power[1:].sum() - signal
-    sndr = 10 * math.log10(signal / rest)
-    decibels = 10 * numpy.log10(numpy.maximum(power / signal, 1e-20))
+    """Output spectrum of the model bench's coherent sine, with its SNDR."""
+    codes = model.convert(params, code, model_bench.sine(params["vref"]), 1, folder / "sine")
+    sndr = model_bench.sndr_db(codes, model_bench.SINE_CYCLES)
+    values = numpy.asarray(codes, dtype=float)
+    power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
+    points = len(values)
+    decibels = 10 * numpy.log10(numpy.maximum(power / power[model_bench.SINE_CYCLES], 1e-20))
     plt.figure(figsize=SIZE)
-    plt.plot(numpy.arange(len(power)) / RECORD * 100, decibels, linewidth=0.6)
+    plt.plot(numpy.arange(len(power)) / points * 100, decibels, linewidth=0.6)
     plt.ylim(-130, 5)
     plt.xlabel("frequency (kHz) at 100 kS/s")
     plt.ylabel("dBc")
-    plt.title(f"Spectrum of a -0.5 dBFS sine, {RECORD} points: SNDR {sndr:.1f} dB", fontsize=9)
+    plt.title(f"Spectrum of a {model_bench.SINE_DBFS} dBFS sine, {points} points: SNDR {sndr:.1f} dB",
+              fontsize=9)
     plt.grid(alpha=0.3)
     figure(out, caption)
 
