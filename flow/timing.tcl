@@ -1,17 +1,6 @@
 # Routed sequencer timing at one corner
 
-read_db $::env(SEQUENCER_ODB)
-read_liberty $::env(SEQUENCER_LIB)
-
-set ::clock_tree_built 1
-read_sdc $::env(SEQUENCER_SDC)
-set_propagated_clock [all_clocks]
-
-# Extract the routed wires with the corner's rules
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(SEQUENCER_RCX)
-write_spef $::env(SEQUENCER_SPEF)
-read_spef $::env(SEQUENCER_SPEF)
+source [file join [file dirname [info script]] routed_design.tcl]
 
 # Report the paths, then the figures
 check_setup -verbose

@@ -1,5 +1,7 @@
 """Tests of the sequencer flow's report reading."""
 import pathlib
+import re
+import subprocess
 import sys
 
 import pytest
@@ -91,3 +93,88 @@ def test_a_missing_or_unset_configuration_value_fails():
         run_flow.config_value("export CORNERS = slow fast\n", "SLOW_LIB_FILES", {})
     with pytest.raises(run_flow.FlowError):
         run_flow.config_value("export SLOW_LIB_FILES = $(PDK_ROOT)/a.lib\n", "SLOW_LIB_FILES", {})
+
+
+def test_power_figures_of_a_session():
+    found = run_flow.power_figures((CASES / "flow_power.txt").read_text())
+    assert found["logic_total_mw"] == pytest.approx(0.0270012)
+    assert found["logic_switching_mw"] == pytest.approx(0.006)
+    assert found["logic_internal_mw"] == pytest.approx(0.021)
+    assert found["logic_leakage_mw"] == pytest.approx(1.2e-6)
+    assert found["logic_clock_mw"] == pytest.approx(0.0130002)
+    assert found["logic_annotated_pins"] == 412 and found["logic_unannotated_pins"] == 8
+
+
+def test_a_power_session_without_a_figure_fails():
+    text = (CASES / "flow_power.txt").read_text().replace("figure logic_switching_mw 6.00000e-03\n", "")
+    with pytest.raises(run_flow.FlowError, match="logic_switching_mw"):
+        run_flow.power_figures(text)
+
+
+@pytest.mark.parametrize("value, message", [("nan", "not a number"), ("-nan", "not a number"),
+                                            ("2.7e-02mW", "not a number"), ("-2.70012e-02", "negative")])
+def test_a_garbled_power_figure_fails(value, message):
+    text = (CASES / "flow_power.txt").read_text()
+    text = text.replace("figure logic_total_mw 2.70012e-02", f"figure logic_total_mw {value}")
+    with pytest.raises(run_flow.FlowError, match=message):
+        run_flow.power_figures(text)
+
+
+@pytest.mark.parametrize("old, new", [("2.1000e-05 6.0000e-06", "2.1000e-02 6.0000e-06"),
+                                      ("2.1000e-05 6.0000e-06", "6.0000e-06 2.1000e-05"),
+                                      ("Total                2.1000e-05", "Total                -nan")])
+def test_figures_that_disagree_with_the_power_report_fail(old, new):
+    text = (CASES / "flow_power.txt").read_text().replace(old, new)
+    with pytest.raises(run_flow.FlowError, match="report"):
+        run_flow.power_figures(text)
+
+
+def test_a_power_session_without_a_report_fails():
+    text = (CASES / "flow_power.txt").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("Total"))
+    with pytest.raises(run_flow.FlowError, match="report"):
+        run_flow.power_figures(text)
+
+
+@pytest.mark.parametrize("annotation", ["Annotated 0 pin activities.\nunannotated   420\n",
+                                        "Annotated 100 pin activities.\nvcd           100\nunannotated   320\n",
+                                        ""])
+def test_power_from_unannotated_activity_fails(annotation):
+    text = (CASES / "flow_power.txt").read_text()
+    text = text.replace("Annotated 412 pin activities.\nvcd           412\nunannotated     8\n", annotation)
+    with pytest.raises(run_flow.FlowError, match="annotat"):
+        run_flow.power_figures(text)
+
+
+def test_activity_frames_of_a_bench_output():
+    assert run_flow.activity_frames((CASES / "flow_activity.txt").read_text()) == 24
+
+
+@pytest.mark.parametrize("old, new", [("result failures 0", "result failures 2"),
+                                      ("result frames 24\n", ""),
+                                      ("result frames 24", "result frames 24.5"),
+                                      ("result frames 24", "result frames 0")])
+def test_a_failed_or_garbled_activity_bench_fails(old, new):
+    text = (CASES / "flow_activity.txt").read_text().replace(old, new)
+    with pytest.raises(run_flow.FlowError):
+        run_flow.activity_frames(text)
+
+
+def test_the_activity_bench_dumps_whole_frames_of_the_rtl(tmp_path):
+    program = tmp_path / "activity_bench.vvp"
+    rtl = [str(ROOT / "rtl" / name) for name in
+           ("thermometer_decoder.sv", "correction_cell.sv", "correction.sv", "sequencer.sv")]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "activity_bench", "-o", str(program), *rtl,
+                    str(run_flow.ACTIVITY)], check=True)
+    vcd = tmp_path / "activity.vcd"
+    done = subprocess.run(["vvp", "-n", str(program), f"+vcd={vcd}"], capture_output=True, text=True,
+                          cwd=tmp_path, check=True)
+    assert run_flow.activity_frames(done.stdout) == 32
+
+    # Check the window and the clock edges in it, 32 frames of 80 ticks of 125 ns
+    text = vcd.read_text()
+    times = [int(time) for time in re.findall(r"(?m)^#(\d+)$", text)]
+    assert times[-1] - times[0] == 32 * 80 * 125_000
+    clock = re.search(r"(?m)^\$var wire 1 (\S+) clk \$end$", text)[1]
+    values = re.findall(rf"(?m)^([01]){re.escape(clock)}$", text.split("$dumpvars", 1)[1])
+    assert sum(first != second for first, second in zip(values, values[1:])) == 2 * 32 * 80
