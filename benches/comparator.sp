@@ -152,5 +152,8 @@ echo offset_top_mv = $&offset_top
 echo offset_bottom_mv = $&offset_bottom
 echo cm_shift_mv = $&cm_shift
 echo decide_ns = $&decide
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

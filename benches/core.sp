@@ -136,5 +136,8 @@ meas ac unity_amp when mag_amp=1 fall=1
 let crossing = unity_amp / 1e6
 echo "pm_amp_deg = $&margin_amp"
 echo "fu_amp_mhz = $&crossing"
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -85,5 +85,8 @@ let swing = (vcmi_max1 - vcmi_min1) * 1000
 echo "vcmi_swing_mv = $&swing"
 echo "xp xn rp rn qp qn" > gain.dat
 echo "$&xp $&xn $&rp $&rn $&qp $&qn" >> gain.dat
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

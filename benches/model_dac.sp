@@ -83,5 +83,8 @@ echo "progress: both inputs amplified twice"
 
 echo "xp xn rp rn qp qn vr" > dac.dat
 echo "$&xp $&xn $&rp $&rn $&qp $&qn $&vr" >> dac.dat
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -90,5 +90,8 @@ let amplifier_uv = 1e6 * onoise_total
 echo "amplifier_noise_uv = $&amplifier_uv"
 setplot noise1
 wrdata amplifier.dat onoise_spectrum
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -66,5 +66,8 @@ while case < length(short_ticks)
   unlet r_short r_long
   let case = case + 1
 end
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

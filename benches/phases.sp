@@ -509,5 +509,8 @@ let tau = ron_input * 1 + 0.1 * 2
 echo "input_tau_ns = $&tau"
 echo "missing_edges = $&missing"
 echo "ron_c_max_ns = $&ron_worst"
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

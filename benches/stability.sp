@@ -216,5 +216,8 @@ echo "fu_amp_mhz = $&crossing_amp"
 echo "fu_hold_mhz = $&crossing_hold"
 echo "fu_cmfb_mhz = $&crossing_cm"
 echo "cm_search_mv = $cm_worst_mv"
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -109,5 +109,8 @@ echo ratio_low = $&ratio_low
 echo ratio_mid = $&ratio_mid
 echo ratio_high = $&ratio_high
 echo side_difference = $&side_difference
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -108,5 +108,8 @@ let threshold_top = (top_lo + top_hi)/2
 let threshold_bottom = (bottom_lo + bottom_hi)/2
 echo threshold_top = $&threshold_top
 echo threshold_bottom = $&threshold_bottom
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

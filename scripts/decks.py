@@ -103,6 +103,13 @@ def measures(log, names, where="the deck"):
     return values
 
 
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for."""
+    import os
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
+
+
 def sign_off_environment():
     """SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR of a command bench."""
     import os

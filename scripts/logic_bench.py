@@ -93,6 +93,8 @@ def main():
 
     for name, value in figures(logic, reset).items():
         print(f"{name} = {int(value) if value.is_integer() else value}")
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
     return 0
 
 

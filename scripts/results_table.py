@@ -16,7 +16,7 @@ END = "<!-- end of results -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # Bench runs whose printed figures the second table lists: each bench at tt, or where its rows run
 RUNS = ["stability/tt", "gain/tt", "settling/ss_cold", "comparator/ss_cold_sample_1", "power/tt",
-        "convert/tt", "startup/tt", "model/tt", "trim/tt", "yield/tt_vdd_1.62_sample_1", "logic/tt", "flow/tt"]
+        "startup/tt", "model/tt", "trim/tt", "yield/tt_vdd_1.62_sample_1", "logic/tt", "flow/tt"]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.MULTILINE)
 
 
@@ -71,6 +71,8 @@ MODEL_END = ".. end of model"
 SOURCES = {"model": "the model with parameters from the extracted core",
            "trim": "the model with parameters from the extracted core",
            "yield": "the model with the extracted array", "logic": "RTL in Icarus", "flow": "routed sequencer"}
+# Figures of a model or trim bench that its transistor decks give
+TRANSISTOR_FIGURES = {"model.conversion_error_lsb"}
 MODEL_FIGURES = [("gain_first", "first-cycle gain G", "{:.6f}"), ("dac_gain_first", "first-cycle DAC gain Gd", "{:.6f}"),
                  ("gain_recirculating", "recirculating gain", "{:.6f}"),
                  ("dac_gain_recirculating", "recirculating DAC gain", "{:.6f}"),
@@ -88,7 +90,7 @@ MODEL_FIGURES = [("gain_first", "first-cycle gain G", "{:.6f}"), ("dac_gain_firs
 def source_of(spec, row, label):
     """What a row's figure was simulated on: the model, the logic, or a netlist."""
     bench = row["figure"].split(".")[0]
-    if bench in SOURCES:
+    if bench in SOURCES and row["figure"] not in TRANSISTOR_FIGURES:
         return SOURCES[bench]
     return netlist_of(spec, row, label)
 
@@ -159,6 +161,102 @@ def model_rows(folder, run, day):
     return lines
 
 
+CPU = re.compile(r"^cpu_s = ([0-9.]+)$", re.MULTILINE)
+RUN_LOGS = ("run.log", "command.log")
+SINGLE_RUN_LIMIT_S = 15 * 60
+
+
+def cpu_of(log):
+    """The CPU seconds that a run's log printed, exactly once."""
+    found = CPU.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise ValueError(f"{log} prints cpu_s {len(found)} times, once expected")
+    return float(found[0])
+
+
+def cpu_runs(out):
+    """(what, bench, corner, seconds, longest simulation) of every bench run under a sign-off
+    run's folder OUT. WHAT is the fault that the run belongs to, or "" for the sign-off itself;
+    the corner loses its sample number. A command bench's longest simulation is the largest of
+    the decks it ran, or its own total when it ran none that print their time."""
+    runs = []
+    for log in sorted(path for name in RUN_LOGS for path in pathlib.Path(out).rglob(name)):
+        parts = log.relative_to(out).parts
+        if "spec" not in parts:
+            continue
+        place = parts.index("spec")
+        if len(parts) != place + 4:
+            continue
+        bench, corner = parts[place + 1], re.sub(r"_sample_\d+$", "", parts[place + 2])
+        what = f"fault {parts[1]}" if parts[0] == "faults" and place > 1 else "/".join(parts[:place])
+        seconds = cpu_of(log)
+        inner = [cpu_of(deck) for deck in log.parent.rglob("run.log") if deck != log and CPU.search(deck.read_text(errors="replace"))]
+        runs.append((what, bench, corner, seconds, max(inner) if inner else seconds))
+    if not runs:
+        raise ValueError(f"no bench runs under {out}")
+    return runs
+
+
+def cpu_table(runs, run, cores):
+    """The README's CPU table from (configuration, runs) pairs: each bench at each corner, the
+    faults, and the total."""
+    groups = {}
+    runs = [(f"{config} {what}".strip() if config != "adc" else what, *rest) for config, found in runs
+            for what, *rest in found]
+    for what, bench, corner, seconds, longest in runs:
+        entry = groups.setdefault((what, bench, corner), [0, 0.0, 0.0])
+        entry[0] += 1
+        entry[1] += seconds
+        entry[2] = max(entry[2], longest)
+    lines = [f"CPU time of every bench run in `{run}` on a machine of {cores} cores, from the `cpu_s` that each run "
+             "prints (the simulator's own count for a deck, the command and all its children for a command "
+             "bench). The longest simulation is the largest single ngspice run, or the whole command where "
+             "it runs no deck.", "",
+             "| Bench | Corner | Runs | CPU (min) | Longest simulation (min) |", "|---|---|---|---|---|"]
+    total = 0.0
+    for (what, bench, corner), (count, seconds, longest) in sorted(groups.items()):
+        label = f"{bench} ({what})" if what else bench
+        lines.append(f"| {label} | {corner} | {count} | {seconds / 60:.1f} | {longest / 60:.1f} |")
+        total += seconds
+    longest_run = max(longest for *_, longest in runs)
+    lines += [f"| total | | {len(runs)} | {total / 60:.1f} | {longest_run / 60:.1f} |", ""]
+    over = [f"{bench} at {corner}" for what, bench, corner, _, longest in runs if longest > SINGLE_RUN_LIMIT_S]
+    lines.append(f"Simulations over {SINGLE_RUN_LIMIT_S // 60} CPU minutes: {', '.join(over) if over else 'none'}.")
+    return lines, total
+
+
+POWER_START = ".. power: generated by scripts/results_table.py; do not edit by hand"
+POWER_END = ".. end of power"
+
+
+def power_parts(folder):
+    """Analog power from the power bench and logic power from the flow bench, in mW, at tt."""
+    parts = {}
+    for bench, name in (("power", "total_mw"), ("flow", "logic_total_mw"), ("flow", "logic_clock_mw")):
+        texts = [path.read_text(errors="replace") for path in (folder / bench / "tt").glob("*.log")]
+        found = [float(value) for text in texts for key, value in FIGURE.findall(text) if key == name]
+        if len(found) != 1:
+            raise ValueError(f"the {bench} bench at tt printed {name} {len(found)} times, once expected")
+        parts[name] = found[0]
+    return parts
+
+
+def power_lines(parts, run, markdown):
+    """The power table: analog, logic and their sum, each with the run that gave it."""
+    analog, logic = parts["total_mw"], parts["logic_total_mw"]
+    rows = [["Analog section (supply, references and bias)", f"{analog:.4f}",
+             "power bench, whole circuit on transistors with the extracted core, one frame at 100 kS/s"],
+            ["Sequencer", f"{logic:.4f}",
+             f"flow bench, routed sequencer at tt with the activity of 32 simulated frames (clock tree "
+             f"{parts['logic_clock_mw']:.4f})"],
+            ["Total", f"{analog + logic:.4f}", "sum of the two"]]
+    if markdown:
+        return ([f"Power at tt, 1.8 V and 27 °C, from `{run}`:", "", "| Part | mW | Source |", "|---|---|---|"]
+                + [f"| {part} | {value} | {source} |" for part, value, source in rows])
+    return [f"Power at tt, 1.8 V and 27 °C, from ``{run}``.", ""] + list_table(["Part", "mW", "Source"], rows,
+                                                                           [30, 10, 60])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="+", help="spec/values.csv of each run, build/signoff/NAME/spec/values.csv")
@@ -201,6 +299,11 @@ def main(argv=None):
         # List every figure the bench runs printed
         if name != "adc":
             continue
+        try:
+            lines += power_lines(power_parts(values.parent), args.run, markdown=True) + [""]
+        except ValueError as error:
+            print(f"results_table: {error}", file=sys.stderr)
+            return 1
         lines += ["Every figure that the bench runs of the same sign-off run printed (comparator and yield: their first "
                   "mismatch sample):", "",
                   "| Bench | Corner | Figures |", "|---|---|---|"]
@@ -210,14 +313,24 @@ def main(argv=None):
             if not texts:
                 print(f"results_table: no logs in {folder / run}", file=sys.stderr)
                 return 1
-            figures = [f"{name} = {float(value):.4g}" for text in texts for name, value in FIGURE.findall(text)]
+            figures = [f"{name} = {float(value):.4g}" for text in texts for name, value in FIGURE.findall(text)
+                       if name != "cpu_s"]
             bench, corner = run.split("/")
             lines.append(f"| {bench} | {corner.replace('_sample_1', ', sample 1').replace('_vdd_', ' at ')} | "
                          f"{', '.join(figures)} |")
         lines.append("")
 
-    # Give the runs' time from their own reports
-    lines += [f"Their checks took {seconds / 60:.1f} minutes on a machine of {os.cpu_count()} cores.", "", END]
+    # Give the runs' time from their own reports, and each bench's CPU time from its logs
+    lines += [f"Their checks took {seconds / 60:.1f} minutes on a machine of {os.cpu_count()} cores.", ""]
+    try:
+        found = [(pathlib.Path(values).parent.parent.name, cpu_runs(pathlib.Path(values).parent.parent))
+                 for values in args.values]
+        table, total = cpu_table(found, args.run, os.cpu_count())
+    except (ValueError, OSError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    lines += table + ["", END]
+    print(f"results_table: {total / 60:.1f} CPU minutes in all")
 
     readme = ROOT / "README.md"
     text = readme.read_text()
@@ -241,6 +354,9 @@ def main(argv=None):
             text = replace_between(sheet.read_text(), DATASHEET_START, DATASHEET_END,
                                    [DATASHEET_START, ""] + datasheet_rows(values, args.run, day) + ["", DATASHEET_END],
                                    sheet.name)
+            text = replace_between(text, POWER_START, POWER_END,
+                                   [POWER_START, ""] + power_lines(power_parts(values.parent), args.run, False)
+                                   + ["", POWER_END], sheet.name)
             text = replace_between(text, MODEL_START, MODEL_END,
                                    [MODEL_START, ""] + model_rows(values.parent, args.run, day) + ["", MODEL_END],
                                    sheet.name)

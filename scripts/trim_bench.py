@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from tables import MeasureError  # noqa: E402
-from decks import committed_code, record_code, sign_off_environment, supply  # noqa: E402
+from decks import committed_code, cpu_seconds, record_code, sign_off_environment, supply  # noqa: E402
 import model  # noqa: E402
 import model_params  # noqa: E402
 import trim_procedure  # noqa: E402
@@ -65,6 +65,7 @@ def main(argv=None):
     print(f"null_in_range = {int(found.in_range)}")
     print(f"conversions = {found.conversions}")
     print(f"supply_v = {supply_v:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from tables import MeasureError  # noqa: E402
-from decks import committed_code, compose, measures, run_deck, sign_off_environment, supply  # noqa: E402
+from decks import committed_code, compose, cpu_seconds, measures, run_deck, sign_off_environment, supply  # noqa: E402
 import model  # noqa: E402
 import model_params  # noqa: E402
 import trim_procedure  # noqa: E402
@@ -152,9 +152,7 @@ def main():
         return 1
 
     worst = max(range(len(dnl)), key=lambda index: abs(dnl[index])) + 1
-    used = os.times()
-    print(f"yield: largest |DNL| at code {worst}, {len(missing)} missing codes, "
-          f"{used.user + used.system + used.children_user + used.children_system:.1f} s of CPU", flush=True)
+    print(f"yield: largest |DNL| at code {worst}, {len(missing)} missing codes", flush=True)
     print(f"dnl_pass = {passed}")
     print(f"dnl_lsb = {largest:.4f}")
     print(f"missing_codes = {len(missing)}")
@@ -163,6 +161,7 @@ def main():
     print(f"threshold_top_mv = {top * 1000:.3f}")
     print(f"threshold_bottom_mv = {bottom * 1000:.3f}")
     print(f"supply_v = {supply_v:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 
