@@ -19,6 +19,11 @@ xadc vinp vinn vrefp vrefn vcm ibias clk rst_n test trim0 trim1 trim2 trim3 trim
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
 
 .control
+* Restore ngspice's own truncation tolerance, which the XSPICE bridges cut from 7 to 1, and
+* solve with KLU. The power is no code, and the tolerance study in the design notes gives the
+* same power to 0.1 uW at tt, where this row runs. The decks that convert keep the defaults.
+set xtrtol=7
+option klu
 tran 10n 20.6u
 meas tran supply_v find v(vdd) at=20u
 let eoc = v(eoc)
@@ -33,5 +38,8 @@ let i_vcm = i(vcm_source)
 set wr_vecnames
 set wr_singlescale
 wrdata power.dat eoc v_supply i_supply v_refp i_refp v_refn i_refn v_vcm i_vcm
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

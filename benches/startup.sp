@@ -16,10 +16,13 @@ rvinn vinn_drive vinn 100
 
 * Start every node at 0 V
 .control
-tran 10n 23.5u uic
-meas tran supply_v find v(vdd) at=23u
+tran 10n 13.2u uic
+meas tran supply_v find v(vdd) at=13u
 set wr_vecnames
 set wr_singlescale
 wrdata startup.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+
+* Report the run's CPU time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

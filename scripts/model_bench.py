@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: parameters, agreement with the transistors, SNDR and DNL."""
 import math
-import os
 import pathlib
 import sys
 import time
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model  # noqa: E402
 import model_params  # noqa: E402
 from code_error import conversions  # noqa: E402
-from decks import committed_code, compose, sign_off_environment, supply  # noqa: E402
+from decks import committed_code, compose, cpu_seconds, sign_off_environment, supply  # noqa: E402
 from tables import MeasureError, logic_supply, read_columns  # noqa: E402
 
 BITS = 10
@@ -23,16 +22,15 @@ CODES = 2**BITS
 UNTRIMMED = 0b100000
 SEED = 1
 
-# Code centres away from every transition, two of them off the middle common mode
-# Three frames in one deck cost less simulator time than four in two decks, which the CI budget needs.
-FRAMES = [(37, 0.8), (500, 0.9), (987, 0.7)]
-FRAMES_PER_RUN = 3
+# The whole-circuit inputs: code centres over full scale, at input common modes VCM and VCM +- 0.1 V
+FRAMES = [(5, 0.8), (255, 0.9), (384, 0.7), (511, 0.8), (700, 0.9), (1018, 0.7)]
 
 SINE_POINTS = 4096
 SINE_CYCLES = 67
 SINE_DBFS = -0.5
 RAMP_POINTS = 2**22
 RAMP_MARGIN = 4
+WORKERS = 3
 
 
 def code_centre(code, vref):
@@ -41,31 +39,33 @@ def code_centre(code, vref):
 
 
 def frame_runs(header, netlist, folder, vref):
-    """The transistor decks, FRAMES_PER_RUN frames each."""
+    """One transistor deck a frame, each from reset."""
     planned = []
-    for first in range(0, len(FRAMES), FRAMES_PER_RUN):
-        group = FRAMES[first:first + FRAMES_PER_RUN]
-        params = {"frames": len(group)}
-        for index, (code, common) in enumerate(group):
-            params[f"x{index}"] = f"{code_centre(code, vref):.9g}"
-            params[f"cm{index}"] = common
-        name = f"frames_{first // FRAMES_PER_RUN}"
+    for index, (code, common) in enumerate(FRAMES):
+        params = {"x": f"{code_centre(code, vref):.9g}", "cm": common}
         deck = compose(ROOT / "benches" / "model_convert.sp", header, netlist, params=params)
-        planned.append(model_params.Run(name, deck, folder / name))
+        planned.append(model_params.Run(f"frame_{index}", deck, folder / f"frame_{index}"))
     return planned
 
 
 def transistor_codes(done, vdd):
-    """(x, code) of every frame, in the order of FRAMES."""
-    pairs = []
-    for first in range(0, len(FRAMES), FRAMES_PER_RUN):
-        run = done[f"frames_{first // FRAMES_PER_RUN}"]
-        found = conversions(read_columns(str(run.folder / "convert.dat"), least=2), vdd)
-        expected = len(FRAMES[first:first + FRAMES_PER_RUN])
-        if len(found) != expected:
-            raise MeasureError(f"{run.name}: {len(found)} conversions, {expected} expected")
-        pairs.extend((x, code) for _, x, code, _ in found)
-    return pairs
+    """(x, code, ideal code) of every frame, in the order of FRAMES."""
+    found = []
+    for index in range(len(FRAMES)):
+        run = done[f"frame_{index}"]
+        conversions_found = conversions(read_columns(str(run.folder / "convert.dat"), least=2), vdd)
+        if len(conversions_found) != 1:
+            raise MeasureError(f"{run.name}: {len(conversions_found)} conversions, 1 expected")
+        _, x, code, ideal = conversions_found[0]
+        found.append((x, code, ideal))
+    return found
+
+
+def conversion_error(found):
+    """Largest distance of a transistor code from its ideal code."""
+    if not found:
+        raise MeasureError("no transistor frames")
+    return max(abs(code - ideal) for _, code, ideal in found)
 
 
 def agreement(model_codes, transistor_codes):
@@ -109,7 +109,7 @@ def worst_dnl(hits):
 
 
 def main():
-    start, started = time.time(), os.times()
+    start = time.time()
     try:
         header, netlist, folder = sign_off_environment()
         folder = folder.resolve()
@@ -118,20 +118,21 @@ def main():
         code = committed_code()
 
         # Run the transistor frames, then the block benches
-        # One deck at a time, because the sign-off already runs a bench on every core.
+        # The frames are independent decks, so three run at once
         planned = frame_runs(header, netlist, folder, vref) + model_params.runs(model_params.PARTS, header, netlist,
                                                                                  folder, code)
-        print(f"model: {len(planned)} decks, one at a time, trim code {code:06b}", flush=True)
-        done = model_params.execute(planned, workers=1)
+        print(f"model: {len(planned)} decks, {WORKERS} at a time, trim code {code:06b}", flush=True)
+        done = model_params.execute(planned, workers=WORKERS)
         params, notes = model_params.parameters(done, model_params.PARTS, vref, code)
         model.write_params(folder / "model.params", params, notes)
-        supply_v = supply(done["frames_0"].log, "the transistor frames")
+        supply_v = supply(done["frame_0"].log, "the transistor frames")
 
         # Convert the frames' inputs on the model, quiet because transient devices are silent
-        pairs = transistor_codes(done, vdd)
+        found = transistor_codes(done, vdd)
+        worst = conversion_error(found)
         quiet = dict(params, noise_rms=0.0)
-        codes = model.convert(quiet, code, [x for x, _ in pairs], SEED, folder / "agreement")
-        agree = agreement(codes, [value for _, value in pairs])
+        codes = model.convert(quiet, code, [x for x, _, _ in found], SEED, folder / "agreement")
+        agree = agreement(codes, [value for _, value, _ in found])
 
         # Convert a sine at the committed code and a ramp at the untrimmed code, with noise
         record = model.convert(params, code, sine(vref), SEED, folder / "sine")
@@ -145,9 +146,9 @@ def main():
         return 1
 
     # Report the pairs, the parameters and the figures
-    for index, ((x, transistor), (frame_code, common), value) in enumerate(zip(pairs, FRAMES, codes)):
+    for index, ((x, transistor, ideal), (_, common), value) in enumerate(zip(found, FRAMES, codes)):
         print(f"model: frame {index}, x {x * 1e3:+.3f} mV at common mode {common} V: "
-              f"transistors {transistor}, model {value}", flush=True)
+              f"transistors {transistor}, ideal {ideal}, model {value}", flush=True)
         print(f"frame{index}_transistor_code = {transistor}")
         print(f"frame{index}_model_code = {value}")
     for note in notes:
@@ -164,12 +165,12 @@ def main():
     print(f"threshold_bottom_mv = {params['threshold_bottom'] * 1e3:.3f}")
     print(f"settling_error = {params['settling_error']:.3e}")
     print(f"noise_uv = {params['noise_rms'] * 1e6:.1f}")
+    print(f"conversion_error_lsb = {worst}")
     print(f"agree_lsb = {agree}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"dnl_untrimmed_lsb = {dnl:.3f}")
-    ended = os.times()
-    print(f"model: {time.time() - start:.0f} s of wall time, {ended.children_user - started.children_user:.0f} s "
-          f"of simulator CPU time", flush=True)
+    print(f"model: {time.time() - start:.0f} s of wall time", flush=True)
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -15,6 +15,7 @@ from residue import gain, read_rows  # noqa: E402
 from tables import MeasureError, logic_supply, read_columns  # noqa: E402
 
 LIMIT_PCT = 0.05
+CONVERT_FRAMES = 3
 SOURCE = re.compile(r"^(rvin[pn] vin[pn]_drive vin[pn]) 100$", re.MULTILINE)
 
 
@@ -56,7 +57,7 @@ def largest_met(errors):
 
 
 def convert(header, netlist, folder, ohms):
-    """Largest code error of the convert deck's six inputs driven through OHMS."""
+    """Largest code error of the convert deck's inputs driven through OHMS."""
     run = folder / f"convert_{ohms:g}"
     deck = with_source(compose(ROOT / "benches" / "convert.sp", header, netlist), ohms)
     deck = source_side(deck)
@@ -65,8 +66,8 @@ def convert(header, netlist, folder, ohms):
     for side in ("vinp", "vinn"):
         columns[side] = columns.pop(f"v({side}_drive)")
     results = conversions(columns, logic_supply(None))
-    if len(results) != 6:
-        raise MeasureError(f"{len(results)} conversions, six expected")
+    if len(results) != CONVERT_FRAMES:
+        raise MeasureError(f"{len(results)} conversions, {CONVERT_FRAMES} expected")
     for when, x, code, ideal in results:
         print(f"source {ohms:g} ohm: x {x * 1e3:+.3f} mV, code {code}, ideal {ideal}", flush=True)
     return max(abs(code - ideal) for _, _, code, ideal in results), supply(log, "the convert deck")

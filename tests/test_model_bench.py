@@ -127,26 +127,41 @@ def test_worst_dnl_leaves_out_the_end_codes():
 
 def finished_frames(folder, pairs):
     done = {}
-    size = model_bench.FRAMES_PER_RUN
-    for index in range(0, len(pairs), size):
-        run = model_bench.model_params.Run(f"frames_{index // size}", "", folder / f"frames_{index // size}")
-        convert_table(run.folder / "convert.dat", pairs[index:index + size])
+    for index, pair in enumerate(pairs):
+        run = model_bench.model_params.Run(f"frame_{index}", "", folder / f"frame_{index}")
+        convert_table(run.folder / "convert.dat", [pair])
         done[run.name] = run
     return done
 
 
 def test_transistor_codes_in_frame_order(tmp_path):
+    shifts = (0, 1, -1, 0, 2, -2)
     pairs = [(model_bench.code_centre(code, VREF), code + shift)
-             for (code, _), shift in zip(model_bench.FRAMES, (0, 1, -1))]
+             for (code, _), shift in zip(model_bench.FRAMES, shifts)]
     found = model_bench.transistor_codes(finished_frames(tmp_path, pairs), VDD)
-    assert [code for _, code in found] == [37, 501, 986]
-    assert [x for x, _ in found] == pytest.approx([x for x, _ in pairs], abs=1e-8)
+    assert [code for _, code, _ in found] == [5, 256, 383, 511, 702, 1016]
+    assert [ideal for _, _, ideal in found] == [5, 255, 384, 511, 700, 1018]
+    assert [x for x, _, _ in found] == pytest.approx([x for x, _ in pairs], abs=1e-8)
+
+
+@pytest.mark.parametrize("shifts, expected", [((0, 0, 3, 0, -1, 0), 3), ((0, -3, 0, 0, 1, 0), 3),
+                                              ((0, 0, 0, 0, 0, 0), 0), ((2, 0, 0, 0, 0, -1), 2)])
+def test_conversion_error_is_the_largest_distance_in_either_direction(tmp_path, shifts, expected):
+    pairs = [(model_bench.code_centre(code, VREF), code + shift)
+             for (code, _), shift in zip(model_bench.FRAMES, shifts)]
+    found = model_bench.transistor_codes(finished_frames(tmp_path, pairs), VDD)
+    assert model_bench.conversion_error(found) == expected
+
+
+def test_conversion_error_needs_frames():
+    with pytest.raises(MeasureError):
+        model_bench.conversion_error([])
 
 
 def test_a_missing_frame_fails(tmp_path):
     pairs = [(model_bench.code_centre(code, VREF), code) for code, _ in model_bench.FRAMES]
     done = finished_frames(tmp_path, pairs)
-    convert_table(done["frames_0"].folder / "convert.dat", pairs[0:2])
+    convert_table(done["frame_0"].folder / "convert.dat", pairs[0:2])
     with pytest.raises(MeasureError):
         model_bench.transistor_codes(done, VDD)
 
@@ -155,7 +170,7 @@ def test_a_missing_frame_fails(tmp_path):
 def test_a_missing_or_garbled_table_fails(tmp_path, text):
     pairs = [(model_bench.code_centre(code, VREF), code) for code, _ in model_bench.FRAMES]
     done = finished_frames(tmp_path, pairs)
-    path = done["frames_0"].folder / "convert.dat"
+    path = done["frame_0"].folder / "convert.dat"
     if text is None:
         path.unlink()
     else:
@@ -168,9 +183,9 @@ def test_frame_decks_take_the_inputs_and_the_supplied_core(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mdac_core a b\n.ends mdac_core\n")
     planned = model_bench.frame_runs(tmp_path / "header.spice", netlist, tmp_path, VREF)
-    assert [run.name for run in planned] == ["frames_0"]
-    deck = planned[0].deck
-    assert f".param x2={model_bench.code_centre(987, VREF):.9g}" in deck and ".param cm1=0.9" in deck
-    assert ".param frames=3" in deck
+    assert [run.name for run in planned] == [f"frame_{index}" for index in range(6)]
+    deck = planned[2].deck
+    assert f".param x={model_bench.code_centre(384, VREF):.9g}" in deck and ".param cm=0.7" in deck
+    assert f".param x={model_bench.code_centre(5, VREF):.9g}" in planned[0].deck and ".param cm=0.8" in planned[0].deck
     assert ".subckt adc_top" in deck and ".subckt adc_analog" in deck and ".subckt sequencer" in deck
     assert ".subckt mdac_core" not in deck
