@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl rtl-check logic-bench flow model layout couplings layout-png plots convert test trim trim-search skew mismatch crossings source-impedance clean
+.PHONY: all netlists rtl rtl-check logic-bench flow model layout couplings layout-png plots convert test trim trim-search skew mismatch tolerance-study crossings source-impedance clean
 
 all: netlists rtl model layout
 
@@ -19,8 +19,8 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 convert: all
-	signoff sim signoff/adc.toml convert --corner tt
-	@cat build/signoff/adc.sim.convert/spec/convert/tt/post.log
+	signoff sim analysis/convert.toml convert --corner tt --out build/runs/convert
+	@cat build/runs/convert/spec/convert/tt/post.log
 
 trim: all
 	signoff sim signoff/adc.toml trim --corner tt --out build/runs/trim
@@ -38,6 +38,13 @@ source-impedance: all
 
 mismatch: all
 	signoff sim analysis/mismatch.toml gain --corner tt --samples 20 -j 4 --out build/runs/mismatch
+
+TRIAL ?= set xtrtol=7,option klu
+SETTINGS ?= both
+
+tolerance-study: all
+	signoff sim analysis/tolerance.toml tolerance --corner tt,ss_cold,ff_hot -j 3 -D 'trial=$(TRIAL)' \
+		-D settings=$(SETTINGS) --out build/runs/tolerance_$(SETTINGS)
 
 CROSSINGS := ss_rclow,ff_rchigh,ss_hot,ff_cold,tt_high
 

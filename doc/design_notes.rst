@@ -442,3 +442,46 @@ Source resistance and the pins
    The convert deck at 100 kΩ a side read a code error of 665 LSB, because code_error.py reads
    the input at the pins while EOC is high, and the pins sag behind 100 kΩ while the input
    network draws its charge. Read at the source, the same run converts within 1 LSB.
+
+Sign-off CPU
+------------
+
+Cost of a whole-circuit frame
+   A clean-clone CI took 43.6 minutes on 8 cores of the CI machines, and its runs added up to
+   about 290 minutes, most of them whole-circuit frames. One frame (reset, the 40 idle ticks
+   and one conversion, 10.5 µs) took 290 to 363 s of CPU with ngspice's default settings in the
+   first run of ``make tolerance-study`` (2026-12-21, 8 cores shared by up to ten runs): 8,800
+   to 9,700 accepted and 2,400 to 3,000 rejected time points, about 92 an idle tick and 134 a
+   converting tick. The XSPICE bridges of the sequencer make ngspice cut the truncation
+   tolerance from 7 to 1 for the whole circuit, which accounts for most of the rejected points.
+   Counted by their time within the tick (tt, frame 3), an idle tick spends 63 of its 94 points
+   in the 9 ns after the falling clock edge, where the CMFB clocks c1 and c2 change through
+   their RC-timed non-overlap and the CMFB switches kick the OTA outputs, and 14 after the
+   rising edge. A converting tick spends 86 of its 131 points in the 10 ns after the rising
+   edge, where the phase generator's ordered groups switch one after another, and 31 after the
+   falling edge (strobe and CMFB). Between the edges the 10 ns maximum step sets the points.
+   These places come from the timing of the points, not from a count per device, which ngspice
+   does not give. The time goes into device evaluation (120 of 160 s of analysis in a frame at
+   tt, about 4 Newton iterations a point), not into the matrix solution, and the Icarus thread
+   of the sequencer takes under 0.2 % of it.
+
+Relaxed truncation tolerance
+   Restoring ngspice's own truncation tolerance of 7 with KLU (make tolerance-study, first run,
+   every corner) cut a frame to 122 to 142 s, but it moved codes by 1 LSB against the default
+   settings at ss_cold (255 to 256, 384 to 383, 1019 to 1020), at ff_hot (4 to 5, 511 to 512)
+   and in the startup deck at tt and ss_cold (700 to 701). The six inputs sit at code centres,
+   but the converter is up to about 1 LSB off at the ends of the range (1019 for 1018 at every
+   corner, 4 for 5 at ff_hot with the default settings), so some of them convert within a few
+   tenths of an LSB of a transition and a small timestep error moves the code. The 1020 at
+   ss_cold would also have failed the conversion row. A tolerance of 5 with KLU, run on the
+   moved frames alone, still moved ff_hot's 4 to 5, and device bypass with a tolerance of 3
+   moved it too. A tolerance of 3 with KLU, run by the study at every corner in the trial
+   setting alone, gave the default codes at ss_cold and ff_hot, 167 to 190 s a frame, but at tt
+   four of the six frames came out 5 to 32 codes off (0, 368, 519 and 732 for 5, 384, 511 and
+   700). The frame at 384 was simulated again with its comparator outputs and residue saved: in
+   the sixth sampling phase the lower comparator read a residue of +31.9 mV as below −vref/4,
+   where the default settings and the tolerance of 7 read it right, so the lost decision comes
+   from the time step. No relaxed tolerance therefore gives the same codes at every corner, and
+   the frame, startup and convert decks keep ngspice's defaults. Only the power deck, whose
+   figure is no code and whose row runs at tt alone, runs with a tolerance of 7 and KLU, which
+   gave 0.6689 mW in both settings.
