@@ -287,3 +287,91 @@ was set against the code that the gain search had committed.
        and the model takes the trim step on each side of the committed code. The committed
        code is now the one the procedure finds.
      - trim bench at tt; gain bench at every corner at that code.
+
+Review of the drawn section and the modes
+-----------------------------------------
+
+With every row of the specification met, the plan was extended: the rest of the analog
+section is to be drawn (the mdac level with the switches, phase generator and bias, then the
+comparator pair with the ladder), and three modes follow (power-down, 200 kS/s and direct
+test). A reviewer with no part in the plan read the specification, the plan and the built
+converter by hand and reported D1 to D5. A review of the landed converter's netlists, benches
+and a clean-clone run added P1 and P2. Findings marked open are fixed in the plan and are
+covered once the part that they concern is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 27 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A row of at least 2 ns on every non-overlap would fail on a converter that meets the
+       specification, because only the S1 freeze lead and the two late releases are RC-timed
+       (2.2 to 4.7 ns) while the later handovers follow by gates at 0.07 to 0.46 ns.
+     - blocks a row
+     - The drawn level's row is the S1 freeze lead over the bottom-plate input switches, at
+       least 2 ns at every corner. Every other handover must keep its order, and a misorder
+       voids the run.
+     - Open until the mdac level is drawn: freeze_lead in signoff/mdac.toml and make skew on
+       the extracted switches.
+   * - D2
+     - A clean-clone CI took 43.6 minutes on 8 cores of the CI machines and about 290 minutes
+       of runs, so 2 cores would need 90 to 145 minutes against a limit of 120.
+     - blocks landing
+     - The conversion rows and the model's agreement share one set of six transistor frames
+       in the model bench, each frame a deck of its own from reset, run in parallel. The
+       convert bench left the sign-off, the startup deck stops after the first conversion,
+       which is the one its row judges, and the power deck runs with ngspice's truncation
+       tolerance of 7. Every bench prints its own CPU time. No relaxed tolerance gave the same
+       codes at every corner, so the decks that convert keep ngspice's defaults, and the total
+       stays over the plan's 150 CPU minutes (signoff/pending, cpu_budget).
+     - The tolerance study in the design notes (make tolerance-study) and the README's CPU
+       table from a clean-clone run.
+   * - D3
+     - The sequencer draws nothing in Icarus, so a missing power-down clock gate and its
+       leakage would pass a 1 µA standby row, and a signed sum of pin currents would hide the
+       ladder's current through a switch left closed.
+     - blocks a row
+     - Standby is the sum of the magnitudes of the average pin currents, the flow bench prints
+       the routed sequencer's leakage with PD high, and the logic bench fails on any
+       flip-flop clock edge while PD is high.
+     - Open until the modes are built: the modes bench, the flow bench and the logic bench.
+   * - D4
+     - The skew runs replace the one phase generator instance with sources, so inside a flat
+       drawn switch bank the gate nets are internal and the runs that cover G1 and G4 to G7
+       are lost.
+     - costs margin
+     - switches and phasegen stay two subcells of the drawn level, with every gate net between
+       them a labelled pin, and the skew runs drive the extracted switches at the extracted
+       phase generator's edge times.
+     - Open until the mdac level is drawn: make skew at ss_cold and ff_hot on the extracted
+       switches.
+   * - D5
+     - With only the core drawn, the plate nets between the core and the switches run tens of
+       micrometres outside any extraction, and 20 µm of vg beside a Cs bottom-plate wire
+       couples about 0.8 fF (0.08 % of gain) that no bench sees.
+     - blocks gain error
+     - The core, switches, phase generator and bias form one drawn level, with vg and the Cs
+       top plates shielded and the 0.05 fF limit extended to every plate net of the level.
+     - Open until the mdac level is drawn: make couplings on mdac and gain_error on the
+       extracted mdac.
+   * - P1
+     - The power row counts the analog transistors only, because the sequencer runs in Icarus,
+       while the documents called 0.669 mW the total.
+     - hides a miss
+     - The flow bench prints the routed sequencer's power at tt with switching activity from
+       a simulation of normal frames, and the datasheet gives analog, logic and their sum.
+     - flow bench; the datasheet's power table.
+   * - P2
+     - The ladder draws 15 to 19 µA in at VREFP and out at VREFN, so 100 Ω of reference source
+       resistance a pin shrinks vref by about 0.4 % of full scale, which the gain bench cannot
+       see, and the datasheet states no requirement for the reference pins.
+     - costs margin
+     - The ladder's current is lowered where its taps still settle before the strobe, and the
+       datasheet gives the reference pins' current, charge per conversion, offset and
+       full-scale errors and the largest source resistance from a whole-circuit sweep.
+     - Open until the comparator pair is drawn: make reference-impedance and the datasheet.

@@ -117,18 +117,17 @@ Every bench is a plain ngspice deck in benches/, run by signoff at the corners t
 | gain | two inputs of ±0.175 V through S1, A1, S2 and A2 with the digit held at 1: the first-cycle gain and the recirculating gain from the held residue | error_pct, gain, recirculating_gain, vcmi_swing_mv |
 | settling | residue after 250 ns against the residue after 5 µs, for x = ±(vref/4 + 2 LSB), the 3/4 vref recirculating step and Cs resampling, at input common mode VCM + 0.1 V | error_lsb |
 | comparator | each comparator's threshold by bisection, per mismatch sample | offset_top_mv, offset_bottom_mv, cm_shift_mv, decide_ns |
-| convert | the whole circuit with the sequencer, six DC inputs at code centres, common modes VCM and VCM ± 0.1 V | error_lsb |
-| startup | the whole circuit from 0 V on every node, supply ramped in 2 µs, first conversion judged | error_lsb |
+| startup | the whole circuit from 0 V on every node, supply ramped in 2 µs, up to the first conversion | error_lsb |
 | power | the whole circuit over a full frame with an input near full scale | total_mw |
 | phases | the sequencer driving the phase generator and switches for one frame; no row names it, so only `signoff sim signoff/adc.toml phases` runs it | order and gaps of every switch group, quiet window before each freeze, switch resistance |
 | trim_search | the gain deck over the trim codes, successive approximation at tt for the code whose first-cycle gain is nearest 2; `make trim-search` runs it | trim_code |
 | skew | the gain deck with the switch gates driven at the phase generator's own edge times, each edge that is not a freeze moved by ±1 ns; `make skew` runs it at ss_cold and ff_hot | change of first-cycle and recirculating gain per edge |
-| model | the model's parameters from the gain deck at the committed code and its neighbours, a DAC deck, the comparator thresholds, the settling deck and .noise, then four DC inputs on the whole circuit and on the model, a sine and a code-density ramp on the model | agree_lsb, sndr_db, dnl_untrimmed_lsb, the parameters |
+| model | six DC inputs at code centres over full scale, at common modes VCM and VCM ± 0.1 V, each a whole-circuit deck of its own from reset, run three at a time; the model's parameters from the gain deck at the committed code and its neighbours, a DAC deck, the comparator thresholds, the settling deck and .noise; the same six inputs on the model, then a sine and a code-density ramp on the model | conversion_error_lsb (transistors against the ideal code), agree_lsb (model against transistors), sndr_db, dnl_untrimmed_lsb, the parameters |
 | trim | the tester's code-density trim procedure on the model, with the gains and thresholds measured at tt; `make trim` runs it and writes the code it finds into spice/trim_code.spice | code_delta, code_found, the spikes at the code found |
 | yield | per mismatch sample, Cs/Cf of the extracted array at three codes and both comparator thresholds, then the model trimmed by the tester's procedure and its DNL over full scale | dnl_pass, dnl_lsb, code_found, cs_cf_ratio, thresholds |
-| source_impedance | the gain deck with the input driven through 100 Ω to 100 kΩ; `make source-impedance` runs it at every corner, with the convert deck at 100 kΩ at ss_cold (source_convert) | error_pct at each resistance |
+| source_impedance | the gain deck with the input driven through 100 Ω to 100 kΩ; `make source-impedance` runs it at every corner, with the convert deck of analysis/convert.toml at 100 kΩ at ss_cold (source_convert) | error_pct at each resistance |
 | logic | the sequencer in Icarus over every decision pattern in both modes, the one-to-one codes, the stuck-at coverage of the all-codes test and TEST toggled in every tick, then the reset test; `make logic-bench` runs it too (doc/logic.rst) | failures, unknown_outputs, unique_codes_normal, unique_codes_test, coverage_normal_pct, coverage_test_pct, coverage_decoders_normal_pct, coverage_decoders_test_pct |
-| flow | the sequencer placed and routed by the stock OpenROAD flow scripts on sky130hd, its DRC, and its timing at the slow and fast corners with a 5 % derate; `make flow` runs it too | violations, slack_slow_ns, slack_fast_ns |
+| flow | the sequencer placed and routed by the stock OpenROAD flow scripts on sky130hd, its DRC, its timing at the slow and fast corners with a 5 % derate, and its power at tt with the activity of 32 conversion frames simulated on the routed netlist; `make flow` runs it too | violations, slack_slow_ns, slack_fast_ns, logic_total_mw, logic_clock_mw |
 
 The MDAC core has a configuration of its own, signoff/mdac_core.toml, which checks DRC and LVS of the drawn core and its three cells and runs one bench on the extracted core:
 
@@ -136,9 +135,11 @@ The MDAC core has a configuration of its own, signoff/mdac_core.toml, which chec
 |---|---|---|
 | core | loop gain of the extracted core by Tian injection in amplification, with its own Cf from the output to vg and its own Cs from vg to the DAC's middle level through transmission gates of the switches' sizes, the outputs loaded by both comparators' inputs | pm_amp_deg, fu_amp_mhz |
 
-Two configurations in analysis/ run once outside CI. `make crossings` runs the stability, gain, comparator, phases and startup benches at the crossings of the specification's ranges (slow transistors with fast passives, fast with slow, slow and hot, fast and cold at 1.98 V, typical at 1.98 V). `make mismatch` runs the gain bench over 20 mismatch samples at tt.
+Every bench prints its own CPU time as cpu_s, the simulator's count for a deck and the command's with all its children for a command bench. The whole-circuit decks (the model bench's frames, startup, power and convert) restore ngspice's truncation tolerance of 7, which the XSPICE bridges of the sequencer otherwise cut to 1, and solve with KLU. The gain, settling, stability and comparator decks keep ngspice's defaults. doc/design_notes.rst gives the study that compares both settings at every corner.
 
-The results section gives the time of the sign-off runs. Four runs of the whole `.ci/run` on clean clones of this design, from package installation to the pending list, took 25.5, 28.1, 29.9 and 25.2 minutes with 8 cores, from the time stamps of their logs. The figures above are those of the last of them, on the final sources. The 29.9-minute run spent 6 minutes on the faults, because its trim bench ran one deck at a time. The benches run in parallel, and the convert bench at each corner is the longest single run. The simulations take about 170 minutes of CPU time in all (the model bench about 14 minutes a corner, the convert bench about 17, the 200 yield samples about 14 together), so a machine of 2 cores needs about 90 minutes.
+The configurations in analysis/ run outside CI. `make crossings` runs the stability, gain, comparator, phases and startup benches at the crossings of the specification's ranges (slow transistors with fast passives, fast with slow, slow and hot, fast and cold at 1.98 V, typical at 1.98 V). `make mismatch` runs the gain bench over 20 mismatch samples at tt. `make tolerance-study` runs the whole-circuit decks with their relaxed settings and with ngspice's defaults at every corner and compares the codes. `make convert` runs the convert bench of analysis/convert.toml, three DC inputs in one deck.
+
+The results section gives each bench's CPU time at each corner, from the `cpu_s` that every run prints in the clean-clone run named there. The whole-circuit frames take most of it: a frame of 10.5 µs (reset, 40 idle ticks and one conversion) takes about 5 to 6 minutes of CPU with ngspice's default settings, and the model bench runs six of them at every corner. No relaxed simulator tolerance gave the same codes at every corner (doc/design_notes.rst, "Sign-off CPU"), so the total stays over the plan's 150 CPU minutes, and signoff/pending lists it as cpu_budget.
 
 ## Pins
 
@@ -179,10 +180,10 @@ make test       # build, then run the project's own tests
 | layout/ | Magic scripts that draw the capacitor array, the OTA, the CMFB and the MDAC core |
 | rtl/ | the sequencer and its correction cells in SystemVerilog |
 | model/ | the real-number model of the converter in SystemVerilog and its two testbenches |
-| flow/ | the sequencer's OpenROAD flow configuration, constraints, timing script and runner |
-| benches/ | ngspice benches and the measurements they run |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints, timing and power scripts and runner |
+| benches/ | ngspice benches, the measurements they run and the CPU-time report |
 | scripts/ | the command benches (model, trim procedure, yield, logic, trim search, skew runs, source resistance), the model's driver, the coupling report, the plots and the README's results |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| analysis/ | the crossing and mismatch configurations |
+| analysis/ | the crossing, mismatch, convert and tolerance-study configurations and the tolerance study |
 | tests/ | tests of the measurements, the netlists and the RTL |
 | doc/ | the datasheet, design review, design notes and the sequencer logic |
