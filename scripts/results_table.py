@@ -71,6 +71,9 @@ MODEL_END = ".. end of model"
 SOURCES = {"model": "the model with parameters from the extracted core",
            "trim": "the model with parameters from the extracted core",
            "yield": "the model with the extracted array", "logic": "RTL in Icarus", "flow": "routed sequencer"}
+# The power row counts the analog section alone, as the sequencer draws nothing in the decks
+TITLES = {"power": "Power of the analog section at 100 kS/s: supply, reference and bias current (the Power "
+                   "section adds the sequencer)"}
 # Figures of a model or trim bench that its transistor decks give
 TRANSISTOR_FIGURES = {"model.conversion_error_lsb"}
 MODEL_FIGURES = [("gain_first", "first-cycle gain G", "{:.6f}"), ("dac_gain_first", "first-cycle DAC gain Gd", "{:.6f}"),
@@ -134,7 +137,7 @@ def datasheet_rows(values, run, day):
         maximum = f"{numbers[high]:.4g} ({high})" if high else ""
         if len(numbers) > 1 and len(set(numbers.values())) == 1:
             minimum = maximum = f"{numbers[low]:.4g} (every corner)"
-        title = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        title = TITLES.get(row["name"], row["about"]) + (" (stretch)" if row.get("stretch") else "")
         status = "met" if all(met(row, value) for value in numbers.values()) else "not met"
         rows.append([title, minimum, typical, maximum, limit(row), status, f"{bench} bench, {netlist}"])
     lines = [f"Figures of ``{run}`` on signoff/adc.toml, {day}.", ""]
