@@ -462,8 +462,8 @@ Cost of a whole-circuit frame
    falling edge (strobe and CMFB). Between the edges the 10 ns maximum step sets the points.
    These places come from the timing of the points, not from a count per device, which ngspice
    does not give. The time goes into device evaluation (120 of 160 s of analysis in a frame at
-   tt, about 4 Newton iterations a point), not into the matrix solution, and the Icarus thread
-   of the sequencer takes under 0.2 % of it.
+   tt with a tolerance of 7 and KLU, about 4 Newton iterations a point), not into the matrix
+   solution, and the Icarus thread of the sequencer takes under 0.2 % of it.
 
 Relaxed truncation tolerance
    Restoring ngspice's own truncation tolerance of 7 with KLU (make tolerance-study, first run,
@@ -484,4 +484,16 @@ Relaxed truncation tolerance
    from the time step. No relaxed tolerance therefore gives the same codes at every corner, and
    the frame, startup and convert decks keep ngspice's defaults. Only the power deck, whose
    figure is no code and whose row runs at tt alone, runs with a tolerance of 7 and KLU, which
-   gave 0.6689 mW in both settings.
+   gave 0.6689 mW in both settings. KLU alone, at the default tolerance, kept the default codes
+   on the five frames that it was run on and saved about 11 % against the defaults in a paired
+   run of one frame, which was left for a later study at every corner.
+
+CPU budget
+   The clean-clone run of .ci/run on 2026-12-21 took 26.3 minutes on 8 cores, and its
+   simulations 173.9 CPU minutes (README, CPU table), against the plan's 150. The 18
+   whole-circuit frames of the model bench take 66.4 of them at 3.7 to 4.2 minutes a frame, the
+   model bench's block decks 23.9, the yield bench's 200 samples 20.1, the startup deck 12.0
+   and the faults 15.7. Every stimulus that a row needs is still simulated, and the frames keep
+   ngspice's default settings, because each relaxed setting that was tried moved codes. The
+   frames were timed under a lighter load than the study's runs, which read 290 to 363 s a
+   frame with up to ten runs on the 8 cores. The budget stays open in signoff/pending.

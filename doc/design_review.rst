@@ -38,7 +38,8 @@ test or run in this project that covers the fix, or says that it is still pendin
        input pair's tail at ss_cold.
      - costs margin
      - The input pair is budgeted at VCMI +- 0.1 V.
-     - settling bench at input common mode VCM + 0.1 V; convert bench inputs at VCM +- 0.1 V.
+     - settling bench at input common mode VCM + 0.1 V; the model bench's whole-circuit inputs
+       at VCM +- 0.1 V.
    * - R4
      - In S1 and idle only the OTA outputs are shorted, so the first stage saturates and A1
        starts with a slew of the Miller nodes.
@@ -90,7 +91,8 @@ test or run in this project that covers the fix, or says that it is still pendin
      - blocks conversion
      - The comparators have a switched-capacitor input that tracks at a fixed common mode and
        then switches to the ladder taps.
-     - comparator bench (threshold shift at VCM +- 0.1 V); convert bench inputs at VCM +- 0.1 V.
+     - comparator bench (threshold shift at VCM +- 0.1 V); the model bench's whole-circuit inputs
+       at VCM +- 0.1 V.
    * - R12
      - The SC CMFB's control node has no DC path, starts empty after a ramp and is not
        refreshed in idle, and its control on a first-stage gate closes a positive loop.

@@ -54,12 +54,20 @@ Figures of `.ci/run (signoff run on each configuration)` on signoff/adc.toml, 20
 | startup | ≤ 1 LSB | 0 | 0 | 0 | extracted mdac_core | yes |
 | pm_hold | ≥ 45 deg | 68.47 | 75.25 | 62.53 | schematic | yes |
 | pm_cmfb | ≥ 45 deg | 107 | 113.1 | 98.89 | schematic | yes |
-| model_agreement | ≤ 1 LSB | 1 | 1 | 0 | the model with parameters from the extracted core | yes |
+| model_agreement | ≤ 1 LSB | 1 | 1 | 1 | the model with parameters from the extracted core | yes |
 | logic_bench | ≤ 0 | 0 |  |  | RTL in Icarus | yes |
 | logic_reset | ≤ 0 | 0 |  |  | RTL in Icarus | yes |
 | flow_violations | ≤ 0 | 0 |  |  | routed sequencer | yes |
 | slack_slow | ≥ 0 ns | 0.5783 |  |  | routed sequencer | yes |
 | slack_fast | ≥ 0 ns | 0.1063 |  |  | routed sequencer | yes |
+
+Power at tt, 1.8 V and 27 °C, from `.ci/run (signoff run on each configuration)`:
+
+| Part | mW | Source |
+|---|---|---|
+| Analog section (supply, references and bias) | 0.6689 | power bench, whole circuit on transistors with the extracted core, one frame at 100 kS/s |
+| Sequencer | 0.0379 | flow bench, routed sequencer at tt with the activity of 32 simulated frames (clock tree 0.0197) |
+| Total | 0.7068 | sum of the two |
 
 Every figure that the bench runs of the same sign-off run printed (comparator and yield: their first mismatch sample):
 
@@ -70,13 +78,12 @@ Every figure that the bench runs of the same sign-off run printed (comparator an
 | settling | ss_cold | error_lsb = 0.0019 |
 | comparator | ss_cold, sample 1 | offset_top_mv = -0.9033, offset_bottom_mv = 7.446, cm_shift_mv = 2.1, decide_ns = 1.33 |
 | power | tt | total_mw = 0.6689 |
-| convert | tt | error_lsb = 1 |
 | startup | tt | error_lsb = 0 |
-| model | tt | frame0_transistor_code = 37, frame0_model_code = 37, frame1_transistor_code = 500, frame1_model_code = 500, frame2_transistor_code = 988, frame2_model_code = 987, supply_v = 1.8, vref_v = 0.7993, gain_first = 2, dac_gain_first = 0.9996, gain_recirculating = 1.999, dac_gain_recirculating = 0.9991, trim_step_down = 0.00052, trim_step_up = 0.0004171, threshold_top_mv = 196.4, threshold_bottom_mv = -196.4, settling_error = 5.095e-07, noise_uv = 78.1, agree_lsb = 1, sndr_db = 61.33, dnl_untrimmed_lsb = 0.07 |
+| model | tt | frame0_transistor_code = 5, frame0_model_code = 5, frame1_transistor_code = 255, frame1_model_code = 255, frame2_transistor_code = 384, frame2_model_code = 384, frame3_transistor_code = 511, frame3_model_code = 511, frame4_transistor_code = 700, frame4_model_code = 700, frame5_transistor_code = 1019, frame5_model_code = 1018, supply_v = 1.8, vref_v = 0.7993, gain_first = 2, dac_gain_first = 0.9996, gain_recirculating = 1.999, dac_gain_recirculating = 0.9991, trim_step_down = 0.00052, trim_step_up = 0.0004171, threshold_top_mv = 196.4, threshold_bottom_mv = -196.4, settling_error = 5.095e-07, noise_uv = 78.1, conversion_error_lsb = 1, agree_lsb = 1, sndr_db = 61.33, dnl_untrimmed_lsb = 0.07 |
 | trim | tt | code_found = 31, code_delta = 0, spike_low_lsb = 0.0206, spike_high_lsb = 0.0392, null_in_range = 1, conversions = 6.424e+05, supply_v = 1.8 |
 | yield | tt at 1.62, sample 1 | dnl_pass = 1, dnl_lsb = 0.0782, missing_codes = 0, code_found = 32, cs_cf_ratio = 0.9998, threshold_top_mv = 201.4, threshold_bottom_mv = -196.7, supply_v = 1.62 |
 | logic | tt | failures = 0, unknown_outputs = 0, unique_codes_normal = 2, unique_codes_test = 19, coverage_normal_pct = 83.64, coverage_test_pct = 90.91, coverage_decoders_normal_pct = 87.67, coverage_decoders_test_pct = 93.15, frames = 6.215e+04, reset_samples = 1161 |
-| flow | tt | router_drc = 0, layout_drc = 0, antenna = 0, slow_setup_slack_ns = 47.72, slow_hold_slack_ns = 0.5783, slow_setup_violations = 0, slow_hold_violations = 0, slow_slew_violations = 0, slow_cap_violations = 0, slow_fanout_violations = 0, slow_unconstrained = 0, fast_setup_slack_ns = 49.02, fast_hold_slack_ns = 0.1063, fast_setup_violations = 0, fast_hold_violations = 0, fast_slew_violations = 0, fast_cap_violations = 0, fast_fanout_violations = 0, fast_unconstrained = 0, violations = 0, slack_slow_ns = 0.5783, slack_fast_ns = 0.1063 |
+| flow | tt | router_drc = 0, layout_drc = 0, antenna = 0, slow_setup_slack_ns = 47.72, slow_hold_slack_ns = 0.5783, slow_setup_violations = 0, slow_hold_violations = 0, slow_slew_violations = 0, slow_cap_violations = 0, slow_fanout_violations = 0, slow_unconstrained = 0, fast_setup_slack_ns = 49.02, fast_hold_slack_ns = 0.1063, fast_setup_violations = 0, fast_hold_violations = 0, fast_slew_violations = 0, fast_cap_violations = 0, fast_fanout_violations = 0, fast_unconstrained = 0, logic_activity_frames = 32, logic_internal_mw = 0.02954, logic_switching_mw = 0.008384, logic_leakage_mw = 1.109e-06, logic_total_mw = 0.03793, logic_clock_mw = 0.01965, logic_annotated_pins = 673, logic_unannotated_pins = 0, violations = 0, slack_slow_ns = 0.5783, slack_fast_ns = 0.1063 |
 
 Figures of `.ci/run (signoff run on each configuration)` on signoff/mdac_core.toml, 2026-12-21 (its spec/values.csv). A blank cell was not measured; signoff/pending says why.
 
@@ -86,7 +93,48 @@ Figures of `.ci/run (signoff run on each configuration)` on signoff/mdac_core.to
 
 Layout checks of the same run: drc pass, lvs pass, pex pass. Areas: cmfb 1,501 µm², caparray 22,235 µm², ota 7,346 µm², mdac_core 43,045 µm².
 
-Their checks took 24.5 minutes on a machine of 8 cores.
+Their checks took 25.3 minutes on a machine of 8 cores.
+
+CPU time of every bench run in `.ci/run (signoff run on each configuration)` on a machine of 8 cores, from the `cpu_s` that each run prints (the simulator's own count for a deck, the command and all its children for a command bench). The longest simulation is the largest single ngspice run, or the whole command where it runs no deck.
+
+| Bench | Corner | Runs | CPU (min) | Longest simulation (min) |
+|---|---|---|---|---|
+| comparator | ss_cold | 50 | 7.4 | 0.2 |
+| flow | tt | 1 | 4.1 | 4.1 |
+| gain | ff_hot | 1 | 1.5 | 1.5 |
+| gain | ss_cold | 1 | 1.7 | 1.7 |
+| gain | tt | 1 | 1.6 | 1.6 |
+| logic | tt | 1 | 1.8 | 1.8 |
+| model | ff_hot | 1 | 28.6 | 3.7 |
+| model | ss_cold | 1 | 30.5 | 4.1 |
+| model | tt | 1 | 31.5 | 4.2 |
+| power | tt | 1 | 3.1 | 3.1 |
+| settling | ss_cold | 1 | 6.6 | 6.6 |
+| stability | ff_hot | 1 | 0.3 | 0.3 |
+| stability | ss_cold | 1 | 0.1 | 0.1 |
+| stability | tt | 1 | 0.3 | 0.3 |
+| startup | ff_hot | 1 | 3.7 | 3.7 |
+| startup | ss_cold | 1 | 4.1 | 4.1 |
+| startup | tt | 1 | 4.2 | 4.2 |
+| trim | tt | 1 | 6.5 | 1.7 |
+| yield | tt_vdd_1.62 | 200 | 20.1 | 0.2 |
+| logic (fault carry_and) | tt | 1 | 2.1 | 2.1 |
+| gain (fault cf_short) | ff_hot | 1 | 1.1 | 1.1 |
+| gain (fault cf_short) | ss_cold | 1 | 1.3 | 1.3 |
+| gain (fault cf_short) | tt | 1 | 1.3 | 1.3 |
+| trim (fault cf_short_trim) | tt | 1 | 5.4 | 1.4 |
+| gain (fault cs_unit_size) | ff_hot | 1 | 1.3 | 1.3 |
+| gain (fault cs_unit_size) | ss_cold | 1 | 1.3 | 1.3 |
+| gain (fault cs_unit_size) | tt | 1 | 1.3 | 1.3 |
+| stability (fault miller_cap_lost) | ff_hot | 1 | 0.2 | 0.2 |
+| stability (fault miller_cap_lost) | ss_cold | 1 | 0.1 | 0.1 |
+| stability (fault miller_cap_lost) | tt | 1 | 0.2 | 0.2 |
+| core (mdac_core) | ff_hot | 1 | 0.2 | 0.2 |
+| core (mdac_core) | ss_cold | 1 | 0.2 | 0.2 |
+| core (mdac_core) | tt | 1 | 0.2 | 0.2 |
+| total | | 281 | 173.9 | 6.6 |
+
+Simulations over 15 CPU minutes: none.
 
 <!-- end of results -->
 
@@ -135,11 +183,11 @@ The MDAC core has a configuration of its own, signoff/mdac_core.toml, which chec
 |---|---|---|
 | core | loop gain of the extracted core by Tian injection in amplification, with its own Cf from the output to vg and its own Cs from vg to the DAC's middle level through transmission gates of the switches' sizes, the outputs loaded by both comparators' inputs | pm_amp_deg, fu_amp_mhz |
 
-Every bench prints its own CPU time as cpu_s, the simulator's count for a deck and the command's with all its children for a command bench. The whole-circuit decks (the model bench's frames, startup, power and convert) restore ngspice's truncation tolerance of 7, which the XSPICE bridges of the sequencer otherwise cut to 1, and solve with KLU. The gain, settling, stability and comparator decks keep ngspice's defaults. doc/design_notes.rst gives the study that compares both settings at every corner.
+Every bench prints its own CPU time as cpu_s, the simulator's count for a deck and the command's with all its children for a command bench. The power deck restores ngspice's truncation tolerance of 7, which the XSPICE bridges of the sequencer otherwise cut to 1, and solves with KLU, which gives the same power as the defaults. Every deck that converts (the model bench's frames, startup and convert) and the gain, settling, stability and comparator decks keep ngspice's defaults, because no relaxed setting gave the same codes at every corner. doc/design_notes.rst gives the study.
 
-The configurations in analysis/ run outside CI. `make crossings` runs the stability, gain, comparator, phases and startup benches at the crossings of the specification's ranges (slow transistors with fast passives, fast with slow, slow and hot, fast and cold at 1.98 V, typical at 1.98 V). `make mismatch` runs the gain bench over 20 mismatch samples at tt. `make tolerance-study` runs the whole-circuit decks with their relaxed settings and with ngspice's defaults at every corner and compares the codes. `make convert` runs the convert bench of analysis/convert.toml, three DC inputs in one deck.
+The configurations in analysis/ run outside CI. `make crossings` runs the stability, gain, comparator, phases and startup benches at the crossings of the specification's ranges (slow transistors with fast passives, fast with slow, slow and hot, fast and cold at 1.98 V, typical at 1.98 V). `make mismatch` runs the gain bench over 20 mismatch samples at tt. `make tolerance-study` runs the model bench's frames, the startup deck and, at tt, the power deck with trial settings (TRIAL, by default a truncation tolerance of 7 with KLU) and with ngspice's defaults at every corner, and compares the codes. `make convert` runs the convert bench of analysis/convert.toml, three DC inputs in one deck.
 
-The results section gives each bench's CPU time at each corner, from the `cpu_s` that every run prints in the clean-clone run named there. The whole-circuit frames take most of it: a frame of 10.5 µs (reset, 40 idle ticks and one conversion) takes about 5 to 6 minutes of CPU with ngspice's default settings, and the model bench runs six of them at every corner. No relaxed simulator tolerance gave the same codes at every corner (doc/design_notes.rst, "Sign-off CPU"), so the total stays over the plan's 150 CPU minutes, and signoff/pending lists it as cpu_budget.
+The results section gives each bench's CPU time at each corner, from the `cpu_s` that every run prints, in the clean-clone run of `.ci/run` that made the figures. That run took 26.3 minutes on 8 cores, from package installation to the pending list, by the time stamps of its log. Its simulations took 173.9 CPU minutes, so a machine of 2 cores needs about 90 minutes for them. The whole-circuit frames take most of it: a frame of 10.5 µs (reset, 40 idle ticks and one conversion) takes 3.7 to 4.2 minutes of CPU with ngspice's default settings, and the model bench runs six of them at every corner, three at a time. No relaxed simulator tolerance gave the same codes at every corner (doc/design_notes.rst, "Sign-off CPU"), so the total stays over the plan's 150 CPU minutes, and signoff/pending lists it as cpu_budget.
 
 ## Pins
 
