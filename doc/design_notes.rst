@@ -496,4 +496,7 @@ CPU budget
    and the faults 15.7. Every stimulus that a row needs is still simulated, and the frames keep
    ngspice's default settings, because each relaxed setting that was tried moved codes. The
    frames were timed under a lighter load than the study's runs, which read 290 to 363 s a
-   frame with up to ten runs on the 8 cores. The budget stays open in signoff/pending.
+   frame with up to ten runs on the 8 cores. A second clean-clone run on the commit that wrote
+   the README's results, with the same decks, took 37.5 minutes and 238.6 CPU minutes, so the
+   CPU count itself varies by about a third between runs on these machines. The budget stays
+   open in signoff/pending.

@@ -187,7 +187,7 @@ Every bench prints its own CPU time as cpu_s, the simulator's count for a deck a
 
 The configurations in analysis/ run outside CI. `make crossings` runs the stability, gain, comparator, phases and startup benches at the crossings of the specification's ranges (slow transistors with fast passives, fast with slow, slow and hot, fast and cold at 1.98 V, typical at 1.98 V). `make mismatch` runs the gain bench over 20 mismatch samples at tt. `make tolerance-study` runs the model bench's frames, the startup deck and, at tt, the power deck with trial settings (TRIAL, by default a truncation tolerance of 7 with KLU) and with ngspice's defaults at every corner, and compares the codes. `make convert` runs the convert bench of analysis/convert.toml, three DC inputs in one deck.
 
-The results section gives each bench's CPU time at each corner, from the `cpu_s` that every run prints, in the clean-clone run of `.ci/run` that made the figures. That run took 26.3 minutes on 8 cores, from package installation to the pending list, by the time stamps of its log. Its simulations took 173.9 CPU minutes, so a machine of 2 cores needs about 90 minutes for them. The whole-circuit frames take most of it: a frame of 10.5 µs (reset, 40 idle ticks and one conversion) takes 3.7 to 4.2 minutes of CPU with ngspice's default settings, and the model bench runs six of them at every corner, three at a time. No relaxed simulator tolerance gave the same codes at every corner (doc/design_notes.rst, "Sign-off CPU"), so the total stays over the plan's 150 CPU minutes, and signoff/pending lists it as cpu_budget.
+The results section gives each bench's CPU time at each corner, from the `cpu_s` that every run prints, in the clean-clone run of `.ci/run` that made the figures. That run took 26.3 minutes on 8 cores, from package installation to the pending list, by the time stamps of its log. Its simulations took 173.9 CPU minutes, so a machine of 2 cores needs about 90 minutes for them. A second clean-clone run, on the commit that wrote these results, with the same decks and codes, took 37.5 minutes and 238.6 CPU minutes, so the speed of these machines varies by about a third from run to run. The whole-circuit frames take most of it: a frame of 10.5 µs (reset, 40 idle ticks and one conversion) takes 3.7 to 4.2 minutes of CPU with ngspice's default settings, and the model bench runs six of them at every corner, three at a time. No relaxed simulator tolerance gave the same codes at every corner (doc/design_notes.rst, "Sign-off CPU"), so the total stays over the plan's 150 CPU minutes, and signoff/pending lists it as cpu_budget.
 
 ## Pins
 
