@@ -13,13 +13,15 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import model_params  # noqa: E402
 from code_error import conversions  # noqa: E402
-from power import average, frame_window  # noqa: E402
+from power import frame_power  # noqa: E402
 from decks import compose, cpu_seconds, measures, sign_off_environment  # noqa: E402
 from tables import MeasureError, column, logic_supply, read_columns  # noqa: E402
 
 BENCHES = ROOT / "benches"
 SETTINGS = re.compile(r"^(set xtrtol=\d+|option klu)\n", re.MULTILINE)
 COUNTS = "rusage accept\nrusage rejected\n"
+POINTS = re.compile(r"^(Accepted|Rejected) timepoints = (\d+)$", re.MULTILINE)
+POWER_SOURCES = ("supply", "refp", "refn", "vcm")
 TICK = 125e-9
 EDGE_WINDOW = 5e-9
 
@@ -84,14 +86,14 @@ def outcome(run, vdd):
     """The case's result (a code, or the power in mW) and its cost."""
     log = run.log
     cost = measures(log, ["cpu_s"], run.name)["cpu_s"]
-    accepted = int(re.search(r"Accepted timepoints = (\d+)", log).group(1))
-    rejected = int(re.search(r"Rejected timepoints = (\d+)", log).group(1))
+    found = POINTS.findall(log)
+    points = dict(found)
+    if len(found) != 2 or set(points) != {"Accepted", "Rejected"}:
+        raise MeasureError(f"{run.name} does not print its accepted and rejected time points once each")
+    accepted, rejected = int(points["Accepted"]), int(points["Rejected"])
     if run.kind == "power":
-        columns = read_columns(str(run.folder / "power.dat"), least=3)
-        time = column(columns, "time")
-        start, stop = frame_window(time, column(columns, "eoc"), vdd / 2)
-        total = sum(abs(average(time, [-v * i for v, i in zip(columns[f"v_{source}"], columns[f"i_{source}"])],
-                                start, stop)) for source in ("supply", "refp", "refn", "vcm"))
+        _, _, powers = frame_power(read_columns(str(run.folder / "power.dat"), least=3), POWER_SOURCES, vdd)
+        total = sum(abs(delivered) for _, delivered in powers)
         return f"{total * 1e3:.4f} mW", cost, accepted, rejected, None
     table = "startup.dat" if run.kind == "startup" else "convert.dat"
     columns = read_columns(str(run.folder / table), least=2)
@@ -127,12 +129,13 @@ def main():
         planned = planned_decks(header, netlist, folder, vref, corner, trial, settings)
         print(f"tolerance study at {corner}: {len(planned)} decks, {args.workers} at a time, trial settings "
               f"{'; '.join(trial)}", flush=True)
-        done = model_params.execute(planned, workers=args.workers)
+        model_params.execute(planned, workers=args.workers)
 
         # Report each case in each setting, and compare where both ran
+        outcomes = {run.name: outcome(run, vdd) for run in planned}
         differing = 0
         for run in planned:
-            result, cost, accepted, rejected, spread = outcome(run, vdd)
+            result, cost, accepted, rejected, spread = outcomes[run.name]
             case, setting = run.name.rsplit("_", 1)
             line = f"{case} {setting}: {result}, {cost:.0f} s CPU, {accepted} accepted and {rejected} rejected points"
             if spread:
@@ -140,8 +143,8 @@ def main():
                          f"{spread[2] * 100:.0f} % within 5 ns after a clock edge")
             print(line, flush=True)
             if args.settings == "both" and run.name.endswith("_default") and run.kind != "power":
-                differing += outcome(done[run.name.replace("_default", "_trial")], vdd)[0] != result
-    except (MeasureError, OSError, AttributeError) as error:
+                differing += outcomes[run.name.replace("_default", "_trial")][0] != result
+    except (MeasureError, OSError) as error:
         print(f"tolerance study: {error}", file=sys.stderr)
         return 1
     if args.settings == "both":

@@ -27,6 +27,19 @@ def average(time, values, start, stop):
     return area / (stop - start)
 
 
+def frame_power(columns, sources, vdd):
+    """(start, stop, [(source, power delivered)]) over the last whole frame of a power table."""
+    time = column(columns, "time")
+    start, stop = frame_window(time, column(columns, "eoc"), vdd / 2)
+    powers = []
+    for source in sources:
+        volts, amps = columns.get(f"v_{source}"), columns.get(f"i_{source}")
+        if volts is None or amps is None:
+            raise MeasureError(f"no columns v_{source} and i_{source}")
+        powers.append((source, average(time, [-v * i for v, i in zip(volts, amps)], start, stop)))
+    return start, stop, powers
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata table: time, eoc, and v(NAME) with i(NAME) for each source")
@@ -35,26 +48,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         vdd = logic_supply(args.vdd)
-        columns = read_columns(args.table, least=3)
-        time = column(columns, "time")
-        start, stop = frame_window(time, column(columns, "eoc"), vdd / 2)
-        total = 0.0
-        for source in args.sources.split(","):
-            volts, amps = columns.get(f"v_{source}"), columns.get(f"i_{source}")
-            if volts is None or amps is None:
-                raise MeasureError(f"no columns v_{source} and i_{source}")
-
-            # Count power delivered by a source, and a sinking source at its magnitude
-            delivered = average(time, [-v * i for v, i in zip(volts, amps)], start, stop)
-            print(f"{source}: {delivered * 1e3:.4f} mW")
-            total += abs(delivered)
+        start, stop, powers = frame_power(read_columns(args.table, least=3), args.sources.split(","), vdd)
     except MeasureError as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
-    print(f"frame: {start * 1e6:.3f} to {stop * 1e6:.3f} us")
-    print(f"total_mw = {total * 1e3:.4f}")
-    return 0
 
+    # Count power delivered by a source, and a sinking source at its magnitude
+    for source, delivered in powers:
+        print(f"{source}: {delivered * 1e3:.4f} mW")
+    print(f"frame: {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    print(f"total_mw = {sum(abs(delivered) for _, delivered in powers) * 1e3:.4f}")
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

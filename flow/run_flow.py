@@ -9,6 +9,10 @@ import sys
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from decks import cpu_seconds  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
@@ -248,8 +252,7 @@ def main():
     print(f"violations = {total_violations(found)}")
     for corner in CORNERS:
         print(f"slack_{corner}_ns = {corner_slack(found, corner)}")
-    used = os.times()
-    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

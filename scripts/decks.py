@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Decks of the command benches, on the sign-off's header and netlist."""
 import datetime
+import os
 import pathlib
 import re
 import subprocess
@@ -105,14 +106,12 @@ def measures(log, names, where="the deck"):
 
 def cpu_seconds():
     """User and system CPU seconds of this process and of every child it has waited for."""
-    import os
     used = os.times()
     return used.user + used.system + used.children_user + used.children_system
 
 
 def sign_off_environment():
     """SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR of a command bench."""
-    import os
     values = [os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
     if not all(values):
         raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set: run through signoff")

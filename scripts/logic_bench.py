@@ -8,6 +8,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from decks import cpu_seconds  # noqa: E402
+
 RTL = ["rtl/thermometer_decoder.sv", "rtl/correction_cell.sv", "rtl/correction.sv", "rtl/sequencer.sv"]
 
 LOGIC_FIGURES = ["failures", "unique_codes_normal", "unique_codes_test", "coverage_normal_pct",
@@ -93,8 +97,7 @@ def main():
 
     for name, value in figures(logic, reset).items():
         print(f"{name} = {int(value) if value.is_integer() else value}")
-    used = os.times()
-    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

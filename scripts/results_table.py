@@ -193,7 +193,8 @@ def cpu_runs(out):
         bench, corner = parts[place + 1], re.sub(r"_sample_\d+$", "", parts[place + 2])
         what = f"fault {parts[1]}" if parts[0] == "faults" and place > 1 else "/".join(parts[:place])
         seconds = cpu_of(log)
-        inner = [cpu_of(deck) for deck in log.parent.rglob("run.log") if deck != log and CPU.search(deck.read_text(errors="replace"))]
+        inner = [float(value) for deck in log.parent.rglob("run.log") if deck != log
+                 for value in CPU.findall(deck.read_text(errors="replace"))]
         runs.append((what, bench, corner, seconds, max(inner) if inner else seconds))
     if not runs:
         raise ValueError(f"no bench runs under {out}")

@@ -47,3 +47,13 @@ def test_points_by_tick_separates_idle_and_converting_ticks():
 def test_points_by_tick_needs_points_after_the_clock_starts():
     with pytest.raises(MeasureError):
         tolerance_study.points_by_tick([1e-9, 5e-9], 44, 10e-9)
+
+
+@pytest.mark.parametrize("log", ["cpu_s = 10.0\nAccepted timepoints = 5\n",
+                                 "cpu_s = 10.0\nAccepted timepoints = 5\nAccepted timepoints = 6\n",
+                                 "cpu_s = 10.0\nAccepted timepoints = 5\nRejected timepoints = many\n"])
+def test_a_run_without_both_point_counts_fails(tmp_path, log):
+    run = tolerance_study.model_params.Run("frame_0_trial", "", tmp_path)
+    run.kind, run.log = "frame", log
+    with pytest.raises(MeasureError):
+        tolerance_study.outcome(run, 1.8)
