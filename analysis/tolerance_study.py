@@ -64,10 +64,9 @@ def points_by_tick(times, first_tick, clock_start):
 
 def planned_decks(header, netlist, folder, vref, corner, trial, settings=("trial", "default")):
     """The runs of every case, in each of SETTINGS."""
-    cases = [(f"frame_{index}", "frame", compose(BENCHES / "model_convert.sp", header, netlist,
-                                                  params={"x": f"{model_bench.code_centre(code, vref):.9g}",
-                                                          "cm": common}))
-             for index, (code, common) in enumerate(model_bench.FRAMES)]
+    cases = [(f"frame_{index}", "power_up" if index == model_bench.POWER_UP_FRAME else "frame",
+              compose(BENCHES / "model_convert.sp", header, netlist, params=model_bench.frame_params(index, vref)))
+             for index in range(len(model_bench.FRAMES))]
     cases.append(("startup", "startup", compose(BENCHES / "startup.sp", header, netlist)))
     if corner == "tt":
         cases.append(("power", "power", compose(BENCHES / "power.sp", header, netlist)))

@@ -1,12 +1,10 @@
-Whole-circuit conversion of one DC input from reset
-.param supply_start={vdd} supply_ramp=1n reset_release=0.5u
-
+Whole-circuit conversion of one DC input
 .include $ROOT/spice/adc_top.spice
 .include $ROOT/benches/macro_sources.spice
 
-* The command sets the differential input x and its common mode cm
-vinp_source vinp_drive 0 {cm+x/2}
-vinn_source vinn_drive 0 {cm-x/2}
+* The command sets the differential input x, its common mode cm and the start of the frame
+vinp_source vinp_drive 0 pwl(0 {supply_start/vdd*(cm+x/2)} {supply_ramp} {cm+x/2})
+vinn_source vinn_drive 0 pwl(0 {supply_start/vdd*(cm-x/2)} {supply_ramp} {cm-x/2})
 rvinp vinp_drive vinp 100
 rvinn vinn_drive vinn 100
 
@@ -15,9 +13,15 @@ rvinn vinn_drive vinn 100
 * Stop in the idle ticks after the first EOC (tick 38 of the frame that starts after 40 idle ticks)
 .param stop={reset_release+10u}
 .csparam stop={stop}
+.csparam from_zero={from_zero}
 
+* Start every node at 0 V for a power-up frame
 .control
-tran 10n $&stop
+if from_zero
+  tran 10n $&stop uic
+else
+  tran 10n $&stop
+end
 let settled = stop - 0.1u
 meas tran supply_v find v(vdd) at=$&settled
 set wr_vecnames

@@ -25,6 +25,11 @@ SEED = 1
 # The whole-circuit inputs: code centres over full scale, at input common modes VCM and VCM +- 0.1 V
 FRAMES = [(5, 0.8), (255, 0.9), (384, 0.7), (511, 0.8), (700, 0.9), (1018, 0.7)]
 
+# Start one frame from 0 V on every node as the supply ramps up, the others from reset
+POWER_UP_FRAME = 4
+FROM_RESET = {"supply_start": "{vdd}", "supply_ramp": "1n", "reset_release": "0.5u", "from_zero": 0}
+FROM_ZERO = {"supply_start": 0, "supply_ramp": "2u", "reset_release": "3u", "from_zero": 1}
+
 SINE_POINTS = 4096
 SINE_CYCLES = 67
 SINE_DBFS = -0.5
@@ -38,12 +43,18 @@ def code_centre(code, vref):
     return (code + 0.75) * 2 * vref / CODES - vref
 
 
+def frame_params(index, vref):
+    """The input and the start of frame INDEX, as .param values of benches/model_convert.sp."""
+    code, common = FRAMES[index]
+    start = FROM_ZERO if index == POWER_UP_FRAME else FROM_RESET
+    return dict({"x": f"{code_centre(code, vref):.9g}", "cm": common}, **start)
+
+
 def frame_runs(header, netlist, folder, vref):
-    """One transistor deck a frame, each from reset."""
+    """One transistor deck a frame."""
     planned = []
-    for index, (code, common) in enumerate(FRAMES):
-        params = {"x": f"{code_centre(code, vref):.9g}", "cm": common}
-        deck = compose(ROOT / "benches" / "model_convert.sp", header, netlist, params=params)
+    for index in range(len(FRAMES)):
+        deck = compose(ROOT / "benches" / "model_convert.sp", header, netlist, params=frame_params(index, vref))
         planned.append(model_params.Run(f"frame_{index}", deck, folder / f"frame_{index}"))
     return planned
 
@@ -66,6 +77,14 @@ def conversion_error(found):
     if not found:
         raise MeasureError("no transistor frames")
     return max(abs(code - ideal) for _, code, ideal in found)
+
+
+def startup_error(found):
+    """Distance of the power-up frame's code from its ideal code."""
+    if len(found) != len(FRAMES):
+        raise MeasureError(f"{len(found)} transistor frames, {len(FRAMES)} expected")
+    _, code, ideal = found[POWER_UP_FRAME]
+    return abs(code - ideal)
 
 
 def agreement(model_codes, transistor_codes):
@@ -130,6 +149,7 @@ def main():
         # Convert the frames' inputs on the model, quiet because transient devices are silent
         found = transistor_codes(done, vdd)
         worst = conversion_error(found)
+        startup = startup_error(found)
         quiet = dict(params, noise_rms=0.0)
         codes = model.convert(quiet, code, [x for x, _, _ in found], SEED, folder / "agreement")
         agree = agreement(codes, [value for _, value, _ in found])
@@ -147,7 +167,8 @@ def main():
 
     # Report the pairs, the parameters and the figures
     for index, ((x, transistor, ideal), (_, common), value) in enumerate(zip(found, FRAMES, codes)):
-        print(f"model: frame {index}, x {x * 1e3:+.3f} mV at common mode {common} V: "
+        origin = "from 0 V" if index == POWER_UP_FRAME else "from reset"
+        print(f"model: frame {index} {origin}, x {x * 1e3:+.3f} mV at common mode {common} V: "
               f"transistors {transistor}, ideal {ideal}, model {value}", flush=True)
         print(f"frame{index}_transistor_code = {transistor}")
         print(f"frame{index}_model_code = {value}")
@@ -166,6 +187,7 @@ def main():
     print(f"settling_error = {params['settling_error']:.3e}")
     print(f"noise_uv = {params['noise_rms'] * 1e6:.1f}")
     print(f"conversion_error_lsb = {worst}")
+    print(f"startup_error_lsb = {startup}")
     print(f"agree_lsb = {agree}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"dnl_untrimmed_lsb = {dnl:.3f}")

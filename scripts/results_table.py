@@ -16,7 +16,7 @@ END = "<!-- end of results -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # Bench runs whose printed figures the second table lists: each bench at tt, or where its rows run
 RUNS = ["stability/tt", "gain/tt", "settling/ss_cold", "comparator/ss_cold_sample_1", "power/tt",
-        "startup/tt", "model/tt", "trim/tt", "yield/tt_vdd_1.62_sample_1", "logic/tt", "flow/tt"]
+        "model/tt", "trim/tt", "yield/tt_vdd_1.62_sample_1", "logic/tt", "flow/tt"]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.MULTILINE)
 
 
@@ -75,7 +75,7 @@ SOURCES = {"model": "the model with parameters from the extracted core",
 TITLES = {"power": "Power of the analog section at 100 kS/s: supply, reference and bias current (the Power "
                    "section adds the sequencer)"}
 # Figures of a model or trim bench that its transistor decks give
-TRANSISTOR_FIGURES = {"model.conversion_error_lsb"}
+TRANSISTOR_FIGURES = {"model.conversion_error_lsb", "model.startup_error_lsb"}
 MODEL_FIGURES = [("gain_first", "first-cycle gain G", "{:.6f}"), ("dac_gain_first", "first-cycle DAC gain Gd", "{:.6f}"),
                  ("gain_recirculating", "recirculating gain", "{:.6f}"),
                  ("dac_gain_recirculating", "recirculating DAC gain", "{:.6f}"),

@@ -153,6 +153,24 @@ def test_conversion_error_is_the_largest_distance_in_either_direction(tmp_path, 
     assert model_bench.conversion_error(found) == expected
 
 
+@pytest.mark.parametrize("shifts, expected", [((0, 0, 0, 0, 2, -3), 2), ((3, 0, 0, 0, -1, 0), 1),
+                                              ((0, 1, -1, 1, 0, 1), 0)])
+def test_startup_error_reads_the_power_up_frame_alone(tmp_path, shifts, expected):
+    pairs = [(model_bench.code_centre(code, VREF), code + shift)
+             for (code, _), shift in zip(model_bench.FRAMES, shifts)]
+    found = model_bench.transistor_codes(finished_frames(tmp_path, pairs), VDD)
+    assert model_bench.startup_error(found) == expected
+
+
+def test_startup_error_needs_every_frame(tmp_path):
+    pairs = [(model_bench.code_centre(code, VREF), code) for code, _ in model_bench.FRAMES]
+    found = model_bench.transistor_codes(finished_frames(tmp_path, pairs), VDD)
+    with pytest.raises(MeasureError):
+        model_bench.startup_error(found[:model_bench.POWER_UP_FRAME])
+    with pytest.raises(MeasureError):
+        model_bench.startup_error([])
+
+
 def test_conversion_error_needs_frames():
     with pytest.raises(MeasureError):
         model_bench.conversion_error([])
@@ -189,3 +207,16 @@ def test_frame_decks_take_the_inputs_and_the_supplied_core(tmp_path):
     assert f".param x={model_bench.code_centre(5, VREF):.9g}" in planned[0].deck and ".param cm=0.8" in planned[0].deck
     assert ".subckt adc_top" in deck and ".subckt adc_analog" in deck and ".subckt sequencer" in deck
     assert ".subckt mdac_core" not in deck
+
+
+def test_one_frame_starts_from_zero_and_the_rest_from_reset(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mdac_core a b\n.ends mdac_core\n")
+    planned = model_bench.frame_runs(tmp_path / "header.spice", netlist, tmp_path, VREF)
+    from_zero = [run.name for run in planned if ".param from_zero=1" in run.deck]
+    assert from_zero == [f"frame_{model_bench.POWER_UP_FRAME}"]
+    power_up = planned[model_bench.POWER_UP_FRAME].deck
+    assert ".param supply_start=0" in power_up and ".param reset_release=3u" in power_up
+    for run in planned:
+        if run.name not in from_zero:
+            assert ".param from_zero=0" in run.deck and ".param supply_start={vdd}" in run.deck

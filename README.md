@@ -165,12 +165,12 @@ Every bench is a plain ngspice deck in benches/, run by signoff at the corners t
 | gain | two inputs of ±0.175 V through S1, A1, S2 and A2 with the digit held at 1: the first-cycle gain and the recirculating gain from the held residue | error_pct, gain, recirculating_gain, vcmi_swing_mv |
 | settling | residue after 250 ns against the residue after 5 µs, for x = ±(vref/4 + 2 LSB), the 3/4 vref recirculating step and Cs resampling, at input common mode VCM + 0.1 V | error_lsb |
 | comparator | each comparator's threshold by bisection, per mismatch sample | offset_top_mv, offset_bottom_mv, cm_shift_mv, decide_ns |
-| startup | the whole circuit from 0 V on every node, supply ramped in 2 µs, up to the first conversion | error_lsb |
+| startup | the whole circuit from 0 V on every node, supply ramped in 2 µs, up to the first conversion of an input at VCM; the startup row reads the model bench's power-up frame instead, so only `make crossings` runs it | error_lsb |
 | power | the whole circuit over a full frame with an input near full scale | total_mw |
 | phases | the sequencer driving the phase generator and switches for one frame; no row names it, so only `signoff sim signoff/adc.toml phases` runs it | order and gaps of every switch group, quiet window before each freeze, switch resistance |
 | trim_search | the gain deck over the trim codes, successive approximation at tt for the code whose first-cycle gain is nearest 2; `make trim-search` runs it | trim_code |
 | skew | the gain deck with the switch gates driven at the phase generator's own edge times, each edge that is not a freeze moved by ±1 ns; `make skew` runs it at ss_cold and ff_hot | change of first-cycle and recirculating gain per edge |
-| model | six DC inputs at code centres over full scale, at common modes VCM and VCM ± 0.1 V, each a whole-circuit deck of its own from reset, run three at a time; the model's parameters from the gain deck at the committed code and its neighbours, a DAC deck, the comparator thresholds, the settling deck and .noise; the same six inputs on the model, then a sine and a code-density ramp on the model | conversion_error_lsb (transistors against the ideal code), agree_lsb (model against transistors), sndr_db, dnl_untrimmed_lsb, the parameters |
+| model | six DC inputs at code centres over full scale, at common modes VCM and VCM ± 0.1 V, each a whole-circuit deck of its own, run three at a time, five from reset and the one at code 700 from 0 V on every node with the supply ramped in 2 µs; the model's parameters from the gain deck at the committed code and its neighbours, a DAC deck, the comparator thresholds, the settling deck and .noise; the same six inputs on the model, then a sine and a code-density ramp on the model | conversion_error_lsb (transistors against the ideal code), startup_error_lsb (the same for the power-up frame), agree_lsb (model against transistors), sndr_db, dnl_untrimmed_lsb, the parameters |
 | trim | the tester's code-density trim procedure on the model, with the gains and thresholds measured at tt; `make trim` runs it and writes the code it finds into spice/trim_code.spice | code_delta, code_found, the spikes at the code found |
 | yield | per mismatch sample, Cs/Cf of the extracted array at three codes and both comparator thresholds, then the model trimmed by the tester's procedure and its DNL over full scale | dnl_pass, dnl_lsb, code_found, cs_cf_ratio, thresholds |
 | source_impedance | the gain deck with the input driven through 100 Ω to 100 kΩ; `make source-impedance` runs it at every corner, with the convert deck of analysis/convert.toml at 100 kΩ at ss_cold (source_convert) | error_pct at each resistance |
