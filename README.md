@@ -195,7 +195,7 @@ The results section gives each bench's CPU time at each corner, from the `cpu_s`
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VINP, VINN | analog in | ±0.8 V differential about VCM, common mode VCM ± 0.1 V |
-| VREFP, VREFN | analog in | VCM + vref/2 and VCM − vref/2, vref = 0.8 V |
+| VREFP, VREFN | analog in | VCM + vref/2 and VCM − vref/2, vref = 0.8 V. The comparator ladder between the two pins draws about 16.6 µA at tt, from the vref_v of 0.79934 V that the model bench of the sign-off run under Results reads at the pins behind 20 Ω a pin. Drive each pin from at most 20 Ω, as every bench does. A larger source resistance lowers vref by that current times both resistances (0.4 % at 100 Ω a pin), which moves the codes near both ends of the range by about 2 LSB against the source's vref and fails the 1 LSB conversion figure. |
 | VCM | analog in | 0.8 V |
 | IBIAS | analog in | 10 µA into the pin |
 | CLK | in | 8 MHz, 50 % duty, one conversion every 80 cycles |
