@@ -490,13 +490,15 @@ Relaxed truncation tolerance
 
 CPU budget
    The clean-clone run of .ci/run on 2026-12-21 took 26.3 minutes on 8 cores, and its
-   simulations 173.9 CPU minutes (README, CPU table), against the plan's 150. The 18
-   whole-circuit frames of the model bench take 66.4 of them at 3.7 to 4.2 minutes a frame, the
-   model bench's block decks 23.9, the yield bench's 200 samples 20.1, the startup deck 12.0
-   and the faults 15.7. Every stimulus that a row needs is still simulated, and the frames keep
-   ngspice's default settings, because each relaxed setting that was tried moved codes. The
-   frames were timed under a lighter load than the study's runs, which read 290 to 363 s a
-   frame with up to ten runs on the 8 cores. A second clean-clone run on the commit that wrote
-   the README's results, with the same decks, took 37.5 minutes and 238.6 CPU minutes, so the
-   CPU count itself varies by about a third between runs on these machines. The budget stays
-   open in signoff/pending.
+   simulations 173.9 CPU minutes, against the plan's 150. The 18 whole-circuit frames of the
+   model bench took 66.4 of them at 3.7 to 4.2 minutes a frame, the model bench's block decks
+   23.9, the yield bench's 200 samples 20.1, the startup deck 12.0 and the faults 15.7. Two
+   more clean-clone runs of the same decks took 238.6 and 248.0 CPU minutes. The startup row
+   now reads a power-up frame among the model bench's six, which costs about what a frame from
+   reset costs, so the startup deck left the sign-off and the decks of the run of 2026-12-21
+   come to 161.9 CPU minutes without it. The clean-clone run of 2026-12-22 took 10.1 minutes
+   and 64.9 CPU minutes (README, CPU table), on a machine that ran the unchanged decks 1.9 to 3.0
+   times faster (the gain deck at tt in 0.6 CPU minutes against 1.6), so that figure says more
+   about the machine than about the decks. Every stimulus that a row needs is still simulated,
+   and the frames keep ngspice's default settings, because each relaxed setting that was tried
+   moved codes. The budget stays open in signoff/pending.

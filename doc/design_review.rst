@@ -99,8 +99,8 @@ test or run in this project that covers the fix, or says that it is still pendin
      - blocks start-up
      - cmc tied to its bias in reset, refreshed every tick, 20 idle ticks after reset, cmc on
        the second stage's PMOS loads, and a first-stage CM loop of its own.
-     - cmfb and the sequencer's idle start; startup bench at every corner; pm_cmfb in the
-       stability bench.
+     - cmfb and the sequencer's idle start; the model bench's power-up frame at every corner;
+       pm_cmfb in the stability bench.
    * - R13
      - An OTA at exactly 60 degrees in amplification has about 37 degrees when it holds the
        residue with Cs on its output.
@@ -326,8 +326,8 @@ covered once the part that they concern is built.
      - blocks landing
      - The conversion rows and the model's agreement share one set of six transistor frames
        in the model bench, each frame a deck of its own from reset, run in parallel. The
-       convert bench left the sign-off, the startup deck stops after the first conversion,
-       which is the one its row judges, and the power deck runs with ngspice's truncation
+       convert bench left the sign-off, the startup row reads one of the six frames, which
+       starts from 0 V with the supply ramped, and the power deck runs with ngspice's truncation
        tolerance of 7. Every bench prints its own CPU time. No relaxed tolerance gave the same
        codes at every corner, so the decks that convert keep ngspice's defaults, and the total
        stays over the plan's 150 CPU minutes (signoff/pending, cpu_budget).
